@@ -1,0 +1,126 @@
+Kitrel sine: coherent 15-cycle tone in 128 samples after a real wake-up
+* ------------------------------------------------------------------------------
+* sine.sp  ---  whole DAC plays a coherent sine at 200 MS/s
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/kitrel_dac.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+* Bench drivers and the reference have their own supplies, so i(vdd) is the
+* macro's own current.
+
+vdd    vdd    0  {vdd}
+vdrv   vdrv   0  {vdd}
+viref  viref  0  {vdd}
+iref   viref  iref  20u
+
+* ------------------------------------------------------------------------------
+* Host word and PD
+* ------------------------------------------------------------------------------
+* The host launches each word on the rising edge and holds it valid only from
+* 1 ns before to 1 ns after the capturing falling edge. Outside that window the
+* pins carry the complement, so a capture at the wrong time shows in the output.
+
+astim  [d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0 d_pd]  host_words
+abrg   [d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0 d_pd]
++      [s_t14 s_t13 s_t12 s_t11 s_t10 s_t9 s_t8 s_t7 s_t6 s_t5 s_t4 s_t3 s_t2 s_t1 s_t0 s_b3 s_b2 s_b1 s_b0 s_pd]  host_levels
+.model host_words  d_source(input_file="$ROOT/build/stimulus/sine.vec")
+.model host_levels dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
++                             input_load=1f t_rise=100p t_fall=100p)
+
+xht14 s_t14 0 0 vdrv vdrv t14 sky130_fd_sc_hd__buf_2
+xht13 s_t13 0 0 vdrv vdrv t13 sky130_fd_sc_hd__buf_2
+xht12 s_t12 0 0 vdrv vdrv t12 sky130_fd_sc_hd__buf_2
+xht11 s_t11 0 0 vdrv vdrv t11 sky130_fd_sc_hd__buf_2
+xht10 s_t10 0 0 vdrv vdrv t10 sky130_fd_sc_hd__buf_2
+xht9  s_t9  0 0 vdrv vdrv t9  sky130_fd_sc_hd__buf_2
+xht8  s_t8  0 0 vdrv vdrv t8  sky130_fd_sc_hd__buf_2
+xht7  s_t7  0 0 vdrv vdrv t7  sky130_fd_sc_hd__buf_2
+xht6  s_t6  0 0 vdrv vdrv t6  sky130_fd_sc_hd__buf_2
+xht5  s_t5  0 0 vdrv vdrv t5  sky130_fd_sc_hd__buf_2
+xht4  s_t4  0 0 vdrv vdrv t4  sky130_fd_sc_hd__buf_2
+xht3  s_t3  0 0 vdrv vdrv t3  sky130_fd_sc_hd__buf_2
+xht2  s_t2  0 0 vdrv vdrv t2  sky130_fd_sc_hd__buf_2
+xht1  s_t1  0 0 vdrv vdrv t1  sky130_fd_sc_hd__buf_2
+xht0  s_t0  0 0 vdrv vdrv t0  sky130_fd_sc_hd__buf_2
+xhb3  s_b3  0 0 vdrv vdrv b3  sky130_fd_sc_hd__buf_2
+xhb2  s_b2  0 0 vdrv vdrv b2  sky130_fd_sc_hd__buf_2
+xhb1  s_b1  0 0 vdrv vdrv b1  sky130_fd_sc_hd__buf_2
+xhb0  s_b0  0 0 vdrv vdrv b0  sky130_fd_sc_hd__buf_2
+xhpd  s_pd  0 0 vdrv vdrv pd  sky130_fd_sc_hd__buf_2
+
+* clock: first rising edge at 2.5 ns
+vclk   s_clk  0  pulse(0 {vdd} 2.45n 100p 100p 2.4n 5n)
+xhclk  s_clk  0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Sequencer in d_cosim
+* ------------------------------------------------------------------------------
+
+aseqin  [pd sclk] [q_pd q_sclk]  sequencer_in
+aseq    [q_pd q_sclk] [q_mute q_ren q_ben]  sequencer
+aseqout [q_mute q_ren q_ben] [s_mute s_ren s_ben]  sequencer_out
+.model sequencer_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model sequencer     d_cosim(simulation="$ROOT/build/rtl/kitrel_sequencer_cosim.so" delay=10p)
+.model sequencer_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
++                               input_load=1f t_rise=100p t_fall=100p)
+xhben   s_ben  0 0 vdrv vdrv ben  sky130_fd_sc_hd__buf_2
+xhren   s_ren  0 0 vdrv vdrv ren  sky130_fd_sc_hd__buf_2
+xhmute  s_mute 0 0 vdrv vdrv mute sky130_fd_sc_hd__buf_4
+
+* ------------------------------------------------------------------------------
+* DAC and line driver input
+* ------------------------------------------------------------------------------
+
+xdac vdd 0 clk pd
++ t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
++ iref ben ren mute sclk outp outn kitrel_dac
+
+* line driver input, about 0.45 pF a side
+xcp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+xcn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+* Cell 11 (T7, leaf 17) changes twice a cycle of the tone, so its nodes show
+* the switching margins.
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk pd outp outn vdd#branch xdac.xcore.ck17 xdac.xcore.ckb17
++ xdac.dpa11 xdac.dna11 xdac.dpb11 xdac.dnb11
++ xdac.xcore.aa11 xdac.xcore.xsa11.c xdac.xcore.xsa11.s
++ xdac.xcore.ab11 xdac.xcore.xsb11.c xdac.xcore.xsb11.s
+tran 0.5n 1055n
+
+let ck = v(xdac.xcore.ck17)
+let ckb = v(xdac.xcore.ckb17)
+let dpa = v(xdac.dpa11)
+let dna = v(xdac.dna11)
+let dpb = v(xdac.dpb11)
+let dnb = v(xdac.dnb11)
+wrdata sine.txt v(clk) ck v(outp) v(outn) i(vdd) ckb dpa dna dpb dnb
+
+* headroom through the resampling crossings, over the record
+let casa = v(xdac.xcore.xsa11.c) - v(xdac.xcore.aa11)
+let casb = v(xdac.xcore.xsb11.c) - v(xdac.xcore.ab11)
+meas tran c_min_a   min v(xdac.xcore.xsa11.c) from=405n to=1045n
+meas tran c_min_b   min v(xdac.xcore.xsb11.c) from=405n to=1045n
+meas tran s_min_a   min v(xdac.xcore.xsa11.s) from=405n to=1045n
+meas tran s_min_b   min v(xdac.xcore.xsb11.s) from=405n to=1045n
+meas tran a_min_a   min v(xdac.xcore.aa11)    from=405n to=1045n
+meas tran cas_min_a min casa from=405n to=1045n
+meas tran cas_min_b min casb from=405n to=1045n
+let c_min_mv       = 1000 * min(c_min_a, c_min_b)
+let s_min_mv       = 1000 * min(s_min_a, s_min_b)
+let unit_vds_min_mv = 1000 * a_min_a
+let cascode_vds_min_mv = 1000 * min(cas_min_a, cas_min_b)
+print c_min_mv s_min_mv unit_vds_min_mv cascode_vds_min_mv
+.endc
+
+.end

@@ -1,0 +1,57 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst  ---  design failures met on the way, with their fixes
+.. ------------------------------------------------------------------------------
+
+==========================
+Kitrel design failures
+==========================
+
+Each failure below was met while the first whole circuit was built at the
+typical corner. The table gives what failed, its cause, its fix and the run
+that showed it. Scratch runs were plain ngspice decks on the same netlists and
+models as the sign-off benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 28 20
+
+   * - What failed
+     - Cause
+     - Fix
+     - Shown by
+   * - The first core run stopped with "could not find a valid modelname" on
+       the trickle device of the one-unit cell.
+     - A 0.42 um device needs L = 27 um for 2.5 % of a unit, and the kit's
+       nfet_01v8 bins end at L = 8 um.
+     - The trickle sink of the 1, 2 and 4-unit cells is a stack of 6.72 um
+       devices (4, 2 and 1 of them); 8 and 16-unit cells use one shorter
+       device.
+     - Scratch transient of kitrel_core at tt
+   * - The first whole-DAC run stopped with "device already exists" in
+       kitrel_latch.
+     - A transmission gate and an inverter of the flip-flop had the same
+       instance names.
+     - Transmission gates carry their own prefix.
+     - Scratch transient of kitrel_dac at tt
+   * - In power-down the clock stops with one half of every flip-flop and one
+       clock-gating latch opaque, so their state came from the operating
+       point, which may be metastable and draw crossover current.
+     - Nothing cleared the opaque halves.
+     - MUTE clears both halves of each data flip-flop through NOR and NAND
+       keepers, and PD clears the BEN and REN gating latches the same way.
+     - Found while the wake bench's start was written, before its first run
+   * - Switching the VBN line diode on with BEN dipped the line by about
+       185 mV at wake-up.
+     - The diode drained the line before its 13 feed copies were up.
+     - The line diode joins the line only when VCAS is up, through an enable
+       made from VCAS.
+     - Scratch transient of the bias block bench at tt
+   * - After a second power-down the VBN line collapsed.
+     - The line diode stayed on while its feed was cut.
+     - A NOR of BEN and the VCAS detector drops the line diode at once.
+     - Scratch transient of the bias block bench, power-down after active
+   * - The sequencer counted every clock edge twice in the block bench.
+     - The adc_bridge had separate low and high thresholds, so the clock
+       passed through X, which Icarus takes as a rising edge both ways.
+     - One threshold at half the supply for every bridge into the sequencer.
+     - ``benches/blocks/seq_cosim.sp`` at tt

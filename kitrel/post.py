@@ -1,0 +1,319 @@
+# ------------------------------------------------------------------------------
+# post.py  ---  figures of the sine, wake and inl benches
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kitrel import MeasurementError
+from kitrel.linearity import endpoint_fit, worst
+from kitrel.readout import (clock_windows, crossings, half_averages, period_averages,
+                            read_table, window_average)
+from kitrel.spectrum import sfdr
+from kitrel.stimulus import Vectors
+from kitrel.wake import settled_value, wake_time
+
+SINE_COLUMNS = ("time", "v(clk)", "v(ck)", "v(outp)", "v(outn)", "i(vdd)")
+WAKE_COLUMNS = ("time", "v(pd)", "v(clk)", "v(outp)", "v(outn)", "i(vdd)")
+INL_COLUMNS  = ("v(code)", "v(outp)", "v(outn)")
+
+# A word's A half starts at the first leaf CK rise a quarter period after its
+# capturing CLK fall, which skips the rise that ends the previous word.
+WINDOW_DELAY = 1.25e-9
+IDLE_SPAN    = 100e-9
+VDD_DEFAULT  = 1.8
+FULL_SCALE   = 255
+
+
+# ------------------------------------------------------------------------------
+# Run environment
+# ------------------------------------------------------------------------------
+
+def supply_voltage():
+    text = os.environ.get("SIGNOFF_VDD", str(VDD_DEFAULT))
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD={text!r} is not a number") from None
+    if not vdd > 0:
+        raise MeasurementError(f"SIGNOFF_VDD={text!r} is not positive")
+    return vdd
+
+
+def vector_path(kind, argument=None):
+    if argument:
+        return Path(argument)
+    variable = os.environ.get(f"KITREL_{kind.upper()}_VEC")
+    if variable:
+        return Path(variable)
+    return Path(os.environ.get("ROOT", ".")) / "build" / "stimulus" / f"{kind}.vec"
+
+
+def read_vectors(path, kind):
+    vectors = Vectors.read(path)
+    if vectors.header.get("stimulus") != kind:
+        raise MeasurementError(f"{path}: not a {kind} stimulus")
+    return vectors
+
+
+def differential(table):
+    return table["v(outn)"] - table["v(outp)"]
+
+
+def mean_supply_current(table, start, end):
+    """Mean current drawn from VDD, positive when the DAC draws it."""
+    current = -window_average(table["time"], table["i(vdd)"], [start], [end])[0]
+    if not current > 0:
+        raise MeasurementError(
+            f"mean supply current {current:.4g} A over [{start:.4g}, {end:.4g}] s is "
+            "not drawn from VDD (check the sign of i(vdd))")
+    return current
+
+
+# ------------------------------------------------------------------------------
+# Fits against the applied codes
+# ------------------------------------------------------------------------------
+
+def line_fit(codes, values):
+    """Least-squares gain and offset of values against codes."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.shape != values.shape or codes.ndim != 1:
+        raise MeasurementError("codes and values differ in number")
+    if np.ptp(codes) == 0:
+        raise MeasurementError("every applied code is the same, so no gain can be fitted")
+    gain, offset = np.polyfit(codes, values, 1)
+    if gain == 0:
+        raise MeasurementError("output does not move with the code")
+    return float(gain), float(offset)
+
+
+def nrz_check(codes, first, second):
+    """Worst residual in LSB of both halves after one common fit, and gain ratio."""
+    first_gain, _ = line_fit(codes, first)
+    second_gain, _ = line_fit(codes, second)
+
+    both_codes = np.concatenate((codes, codes))
+    both = np.concatenate((first, second))
+    gain, offset = line_fit(both_codes, both)
+    residual = both - (gain * both_codes + offset)
+    return float(np.max(np.abs(residual)) / abs(gain)), second_gain / first_gain
+
+
+# ------------------------------------------------------------------------------
+# Sine bench
+# ------------------------------------------------------------------------------
+
+def record_falls(falls, start, period, length):
+    """The one CLK fall nearest each capture edge of the record."""
+    chosen = []
+    for index in range(length):
+        expected = start + index * period
+        near = falls[np.abs(falls - expected) < period / 4]
+        if near.size != 1:
+            raise MeasurementError(
+                f"{near.size} CLK falls near the capture edge at {expected:.4g} s, one expected")
+        chosen.append(near[0])
+    return np.array(chosen)
+
+
+def measure_sine(rundir, vector=None):
+    table = read_table(Path(rundir) / "sine.txt", SINE_COLUMNS)
+    vectors = read_vectors(vector_path("sine", vector), "sine")
+    vdd = supply_voltage()
+    time = table["time"]
+    level = vdd / 2
+
+    start = vectors.number("record_start")
+    period = vectors.number("period")
+    length = vectors.integer("samples")
+    cycles = vectors.integer("cycles")
+
+    # Windows of each captured word
+    clk_falls = crossings(time, table["v(clk)"], level, "fall")
+    falls = record_falls(clk_falls, start, period, length)
+    ck_rises = crossings(time, table["v(ck)"], level, "rise")
+    ck_falls = crossings(time, table["v(ck)"], level, "fall")
+    starts, middles, ends = clock_windows(ck_rises, ck_falls, falls + WINDOW_DELAY)
+
+    # Period and half-period averages
+    vd = differential(table)
+    samples = window_average(time, vd, starts, ends)
+    first, second = half_averages(time, vd, starts, middles, ends)
+    codes = vectors.codes_at(falls)
+
+    sfdr_dbc, _ = sfdr(samples, length, cycles)
+    gain, _ = line_fit(codes, samples)
+    if gain < 0:
+        raise MeasurementError("vd falls as the code rises (OUTP and OUTN swapped)")
+    nrz_error, gain_ratio = nrz_check(codes, first, second)
+
+    # Count over whole periods offset by a quarter, so no edge sits on a limit
+    span = (starts[0] - period / 4, starts[0] + (length - 0.25) * period)
+    toggles = np.count_nonzero((ck_rises >= span[0]) & (ck_rises < span[1])) / length
+    current = mean_supply_current(table, starts[0], ends[-1])
+
+    figures = {
+        "sfdr_dbc":              sfdr_dbc,
+        "power_mw":              vdd * current * 1e3,
+        "ck_toggles_per_period": toggles,
+        "nrz_error_lsb":         nrz_error,
+        "half_gain_ratio":       gain_ratio,
+        "lsb_mv":                gain * 1e3,
+        "fullscale_mv":          FULL_SCALE * gain * 1e3,
+    }
+
+    # Data edges against the resampling edges, one cell of each sub-DAC
+    if all(name in table for name in ("dpa", "dna", "dpb", "dnb")):
+        hold_a, setup_a = switching_margins(time, table["v(ck)"], table["dpa"], table["dna"],
+                                            vdd, span, "fall")
+        hold_b, setup_b = switching_margins(time, table["v(ck)"], table["dpb"], table["dnb"],
+                                            vdd, span, "rise")
+        figures["hold_ns"] = min(hold_a, hold_b) * 1e9
+        figures["setup_ns"] = min(setup_a, setup_b) * 1e9
+    return figures
+
+
+def switching_margins(time, ck, positive, negative, vdd, span, close):
+    """Hold and setup of one cell's data pair against its pass device.
+
+    The pass device closes on the given CK edge and opens on the other one.
+    Movement starts when the falling side leaves 90 % of the supply and ends
+    when the rising side reaches it.
+    """
+    opening = "rise" if close == "fall" else "fall"
+    closes = crossings(time, ck, vdd / 2, close)
+    opens = crossings(time, ck, vdd / 2, opening)
+    high = 0.9 * vdd
+    moves = np.sort(np.concatenate([crossings(time, positive, high, "fall"),
+                                    crossings(time, negative, high, "fall")]))
+    settles = np.sort(np.concatenate([crossings(time, positive, high, "rise"),
+                                      crossings(time, negative, high, "rise")]))
+    moves = moves[(moves >= span[0]) & (moves < span[1])]
+    if moves.size == 0:
+        raise MeasurementError("no data edge of the margin cell in the record")
+
+    holds, setups = [], []
+    for move in moves:
+        before = closes[closes <= move]
+        settled = settles[settles >= move]
+        if before.size == 0 or settled.size == 0:
+            raise MeasurementError("data edge without a resampling edge around it")
+        after = opens[opens >= settled[0]]
+        if after.size == 0:
+            raise MeasurementError("data edge after the last resampling edge")
+        holds.append(move - before[-1])
+        setups.append(after[0] - settled[0])
+    return float(min(holds)), float(min(setups))
+
+
+# ------------------------------------------------------------------------------
+# Wake bench
+# ------------------------------------------------------------------------------
+
+def measure_wake(rundir, vector=None):
+    table = read_table(Path(rundir) / "wake.txt", WAKE_COLUMNS)
+    vectors = read_vectors(vector_path("wake", vector), "wake")
+    vdd = supply_voltage()
+    time = table["time"]
+    level = vdd / 2
+
+    releases = crossings(time, table["v(pd)"], level, "fall")
+    if releases.size != 1:
+        raise MeasurementError(f"{releases.size} PD releases in the record, one expected")
+    release = float(releases[0])
+    if release - IDLE_SPAN < time[0]:
+        raise MeasurementError(
+            f"record starts less than {IDLE_SPAN * 1e9:.0f} ns before the PD release")
+    idle = mean_supply_current(table, release - IDLE_SPAN, release)
+
+    edges = crossings(time, table["v(clk)"], level, "rise")
+    samples = period_averages(time, differential(table), edges)
+    ends = edges[1:]
+
+    codes = vectors.codes_at(edges[edges > release])
+    if codes.size == 0 or np.any(codes != codes[0]):
+        raise MeasurementError("host code is not static after the PD release")
+    steps = 2 * int(codes[0]) - FULL_SCALE
+    if abs(steps) < 64:
+        raise MeasurementError(f"code {codes[0]} is too near mid-scale to give the LSB")
+
+    settled = settled_value(samples)
+    if settled * steps <= 0:
+        raise MeasurementError(
+            f"settled vd {settled:.4g} V has the wrong sign for code {codes[0]}")
+    lsb = 2 * settled / steps
+    wake, _ = wake_time(ends, samples, release, lsb)
+
+    return {
+        "ipd_ua":     idle * 1e6,
+        "wake_ns":    wake * 1e9,
+        "settled_mv": settled * 1e3,
+        "lsb_mv":     lsb * 1e3,
+    }
+
+
+# ------------------------------------------------------------------------------
+# INL bench
+# ------------------------------------------------------------------------------
+
+def transfer(path):
+    table = read_table(path, INL_COLUMNS, min_rows=1)
+    result = endpoint_fit(table["v(code)"], differential(table))
+    if result.lsb < 0:
+        raise MeasurementError(f"{path}: vd falls as the code rises (OUTP and OUTN swapped)")
+    return result
+
+
+def measure_inl(rundir, vector=None):
+    results = {name: transfer(Path(rundir) / f"inl_{name}.txt") for name in ("a", "b")}
+    worst_case = worst(results)
+    return {
+        "inl_lsb":   worst_case.inl_lsb,
+        "dnl_lsb":   worst_case.dnl_lsb,
+        "inl_a_lsb": results["a"].inl_max,
+        "inl_b_lsb": results["b"].inl_max,
+        "dnl_a_lsb": results["a"].dnl_max,
+        "dnl_b_lsb": results["b"].dnl_max,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+MEASURES = {"sine": measure_sine, "wake": measure_wake, "inl": measure_inl}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kitrel.post")
+    parser.add_argument("bench", choices=sorted(MEASURES))
+    parser.add_argument("rundir", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("vector", nargs="?", default=None)
+    arguments = parser.parse_args(argv)
+    if not arguments.rundir:
+        print(f"post {arguments.bench}: no run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+
+    try:
+        figures = MEASURES[arguments.bench](arguments.rundir, arguments.vector)
+        figures = {name: float(value) for name, value in figures.items()}
+    except (MeasurementError, OSError) as error:
+        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"post {arguments.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,247 @@
+# ------------------------------------------------------------------------------
+# test_post.py  ---  bench figures from synthetic runs
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kitrel import MeasurementError
+from kitrel.post import main, measure_inl, measure_sine, measure_wake, nrz_check
+from kitrel.spectrum import sfdr
+from kitrel.stimulus import sine_codes, write_sine, write_wake
+from synthetic import (UNIT_VD, bowed_transfer, inl_bench, sine_bench, vd_level,
+                       wake_answer, wake_bench)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture
+def sine_run(tmp_path):
+    vectors = write_sine(tmp_path / "sine.vec")
+    return tmp_path, vectors
+
+
+@pytest.fixture
+def wake_run(tmp_path):
+    vectors = write_wake(tmp_path / "wake.vec")
+    return tmp_path, vectors
+
+
+def figures(capsys, argv):
+    code = main([str(item) for item in argv])
+    lines = capsys.readouterr().out.splitlines()
+    values = {}
+    for line in lines:
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return code, values
+
+
+# ------------------------------------------------------------------------------
+# NRZ check
+# ------------------------------------------------------------------------------
+
+def test_nrz_check_catches_lag_of_b():
+    codes = sine_codes()
+    first = vd_level(codes)
+    assert nrz_check(codes, first, first)[0] == pytest.approx(0.0, abs=1e-9)
+    lagged, _ = nrz_check(codes, first, vd_level(np.roll(codes, 1)))
+    assert lagged > 40
+
+
+def test_nrz_gain_ratio_is_b_over_a():
+    codes = sine_codes()
+    first = vd_level(codes)
+    error, ratio = nrz_check(codes, first, 0.9 * first)
+    assert ratio == pytest.approx(0.9, rel=1e-9)
+    assert error == pytest.approx(0.05 * 127.5 / 0.95, rel=0.02)
+
+
+def test_nrz_check_needs_moving_codes():
+    codes = np.full(128, 40)
+    with pytest.raises(MeasurementError):
+        nrz_check(codes, vd_level(codes), vd_level(codes))
+
+
+# ------------------------------------------------------------------------------
+# Sine bench
+# ------------------------------------------------------------------------------
+
+def test_sine_figures(sine_run):
+    directory, vectors = sine_run
+    sine_bench(directory, vectors)
+    result = measure_sine(directory, directory / "sine.vec")
+    expected, _ = sfdr(vd_level(sine_codes()), 128, 15)
+    assert result["sfdr_dbc"] == pytest.approx(expected, abs=0.05)
+    assert result["power_mw"] == pytest.approx(1.8 * 5.0, rel=1e-6)
+    assert result["ck_toggles_per_period"] == 1.0
+    assert result["nrz_error_lsb"] < 0.05
+    assert result["half_gain_ratio"] == pytest.approx(1.0, abs=1e-3)
+    assert result["lsb_mv"] == pytest.approx(2 * UNIT_VD * 1e3, rel=1e-3)
+    assert result["fullscale_mv"] == pytest.approx(255 * 2 * UNIT_VD * 1e3, rel=1e-3)
+
+
+def test_sine_lag_of_b_is_caught(sine_run):
+    directory, vectors = sine_run
+    sine_bench(directory, vectors, lag=True)
+    assert measure_sine(directory, directory / "sine.vec")["nrz_error_lsb"] > 20
+
+
+def test_sine_half_gain(sine_run):
+    directory, vectors = sine_run
+    sine_bench(directory, vectors, second_gain=0.9)
+    result = measure_sine(directory, directory / "sine.vec")
+    assert result["half_gain_ratio"] == pytest.approx(0.9, abs=2e-3)
+
+
+def test_sine_counts_extra_ck_toggles(sine_run):
+    directory, vectors = sine_run
+    sine_bench(directory, vectors, ck_rate=2)
+    assert measure_sine(directory, directory / "sine.vec")["ck_toggles_per_period"] == 2.0
+
+
+def test_sine_uses_signoff_vdd(sine_run, monkeypatch):
+    directory, vectors = sine_run
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    sine_bench(directory, vectors, vdd=1.71)
+    assert measure_sine(directory, directory / "sine.vec")["power_mw"] == pytest.approx(
+        1.71 * 5.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("fault, message", [
+    ({"current_sign": 1.0}, "sign of i\\(vdd\\)"),
+    ({"swap": True}, "swapped"),
+    ({"stop": 0.9e-6}, "CLK falls"),
+])
+def test_sine_faults_fail(sine_run, fault, message):
+    directory, vectors = sine_run
+    sine_bench(directory, vectors, **fault)
+    with pytest.raises(MeasurementError, match=message):
+        measure_sine(directory, directory / "sine.vec")
+
+
+def test_sine_needs_its_inputs(sine_run, capsys):
+    directory, vectors = sine_run
+    assert main(["sine", str(directory), str(directory / "sine.vec")]) == 1
+    sine_bench(directory, vectors)
+    assert main(["sine", str(directory), str(directory / "absent.vec")]) == 1
+    assert main(["sine", str(directory), str(directory / "wake.vec")]) == 1
+    text = (directory / "sine.txt").read_text().replace("v(ck)", "v(ckb)")
+    (directory / "sine.txt").write_text(text)
+    assert main(["sine", str(directory), str(directory / "sine.vec")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_sine_command_line(sine_run):
+    directory, vectors = sine_run
+    sine_bench(directory, vectors)
+    stimulus = directory / "build" / "stimulus"
+    stimulus.mkdir(parents=True)
+    (directory / "sine.vec").rename(stimulus / "sine.vec")
+
+    environment = dict(os.environ, ROOT=str(directory), PYTHONPATH=str(ROOT))
+    environment.pop("KITREL_SINE_VEC", None)
+    run = subprocess.run([sys.executable, "-m", "kitrel.post", "sine", str(directory)],
+                         cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
+    assert names == ["sfdr_dbc", "power_mw", "ck_toggles_per_period", "nrz_error_lsb",
+                     "half_gain_ratio", "lsb_mv", "fullscale_mv"]
+
+    (directory / "sine.txt").unlink()
+    run = subprocess.run([sys.executable, "-m", "kitrel.post", "sine", str(directory)],
+                         cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "no such file" in run.stderr
+
+
+# ------------------------------------------------------------------------------
+# Wake bench
+# ------------------------------------------------------------------------------
+
+def test_wake_figures(wake_run, capsys):
+    directory, _ = wake_run
+    wake_bench(directory)
+    code, values = figures(capsys, ["wake", directory, directory / "wake.vec"])
+    assert code == 0
+    assert values["ipd_ua"] == pytest.approx(5.0, rel=1e-4)
+    assert values["wake_ns"] == pytest.approx(wake_answer() * 1e9, abs=0.01)
+    assert values["wake_ns"] == pytest.approx(192.7, abs=0.01)
+    assert values["lsb_mv"] == pytest.approx(2 * UNIT_VD * 1e3, rel=1e-6)
+
+
+def test_wake_follows_settling(wake_run):
+    directory, _ = wake_run
+    wake_bench(directory, tau=80e-9)
+    result = measure_wake(directory, directory / "wake.vec")
+    assert result["wake_ns"] == pytest.approx(wake_answer(tau=80e-9) * 1e9, abs=0.01)
+    assert result["wake_ns"] > 350
+
+
+@pytest.mark.parametrize("fault, message", [
+    ({"current_sign": 1.0}, "sign of i\\(vdd\\)"),
+    ({"stop": 0.5e-6}, "never settles"),
+    ({"release": 80e-9}, "before the PD release"),
+])
+def test_wake_faults_fail(wake_run, fault, message):
+    directory, _ = wake_run
+    wake_bench(directory, **fault)
+    with pytest.raises(MeasurementError, match=message):
+        measure_wake(directory, directory / "wake.vec")
+
+
+def test_wake_code_sets_the_sign(tmp_path):
+    write_wake(tmp_path / "wake.vec", code=0)
+    wake_bench(tmp_path, code=255)
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        measure_wake(tmp_path, tmp_path / "wake.vec")
+
+
+# ------------------------------------------------------------------------------
+# Inl bench
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bow_a, bow_b", [(0.8, 0.3), (0.3, 0.8)])
+def test_inl_figures_in_either_order(tmp_path, capsys, bow_a, bow_b):
+    inl_bench(tmp_path / "inl_a.txt", bowed_transfer(bow_lsb=bow_a))
+    inl_bench(tmp_path / "inl_b.txt", bowed_transfer(bow_lsb=bow_b))
+    code, values = figures(capsys, ["inl", tmp_path])
+    assert code == 0
+    assert values["inl_lsb"] == pytest.approx(0.8, abs=1e-5)
+    assert values["inl_a_lsb"] == pytest.approx(bow_a, abs=1e-5)
+    assert values["inl_b_lsb"] == pytest.approx(bow_b, abs=1e-5)
+    assert values["dnl_lsb"] == pytest.approx(254 * 0.8 / (127 * 128), abs=2e-5)
+    assert values["dnl_a_lsb"] == pytest.approx(254 * bow_a / (127 * 128), abs=2e-5)
+
+
+@pytest.mark.parametrize("step_in", ["a", "b"])
+def test_dnl_worst_in_either_half(tmp_path, step_in):
+    for name in ("a", "b"):
+        vd = (bowed_transfer(step_code=60, step_lsb=0.3) if name == step_in
+              else bowed_transfer(bow_lsb=0.2))
+        inl_bench(tmp_path / f"inl_{name}.txt", vd)
+    result = measure_inl(tmp_path)
+    assert result["dnl_lsb"] == pytest.approx(1.3 * 255 / 255.3 - 1, abs=1e-5)
+    assert result[f"dnl_{step_in}_lsb"] == result["dnl_lsb"]
+
+
+@pytest.mark.parametrize("fault, message", [
+    ({"swap": True}, "swapped"),
+    ({"rows": 255}, "256"),
+])
+def test_inl_faults_fail(tmp_path, fault, message):
+    inl_bench(tmp_path / "inl_a.txt", bowed_transfer(bow_lsb=0.3))
+    inl_bench(tmp_path / "inl_b.txt", bowed_transfer(bow_lsb=0.3), **fault)
+    with pytest.raises(MeasurementError, match=message):
+        measure_inl(tmp_path)
+
+
+def test_inl_needs_both_halves(tmp_path, capsys):
+    inl_bench(tmp_path / "inl_a.txt", bowed_transfer(bow_lsb=0.3))
+    assert main(["inl", str(tmp_path)]) == 1
+    assert "inl_b.txt" in capsys.readouterr().err

@@ -1,0 +1,202 @@
+# ------------------------------------------------------------------------------
+# test_stimulus.py  ---  vector files written and read back
+# ------------------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kitrel import MeasurementError
+from kitrel.readout import crossings, read_table
+from kitrel.stimulus import (COLUMNS, Vectors, bits_code, capture_edge, sine_codes,
+                             word_bits, write_sine, write_wake)
+
+CASES = Path(__file__).parent / "cases"
+EPSILON = 1e-12
+
+
+def record_edges(vectors, first=0, count=128):
+    start = vectors.number("record_start")
+    period = vectors.number("period")
+    return start + period * np.arange(first, first + count)
+
+
+# ------------------------------------------------------------------------------
+# Words
+# ------------------------------------------------------------------------------
+
+def test_every_code_round_trips():
+    for code in range(256):
+        bits = word_bits(code)
+        thermometer = dict(zip(COLUMNS, bits))
+        assert bits_code(bits) == code
+        assert all(thermometer[f"T{j}"] == (j < code // 16) for j in range(15))
+        assert bits[15:] == [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def test_complement_presents_inverse_code():
+    for code in (0, 17, 128, 200, 255):
+        assert bits_code([1 - bit for bit in word_bits(code)]) == 255 - code
+
+
+def test_sine_codes_span_full_scale():
+    codes = sine_codes()
+    assert codes.size == 128
+    assert codes.min() == 0 and codes.max() == 255
+    assert codes[0] == 128
+    assert codes[32] == 0 and codes[96] == 255
+    with pytest.raises(MeasurementError):
+        word_bits(256)
+
+
+# ------------------------------------------------------------------------------
+# Sine file
+# ------------------------------------------------------------------------------
+
+def test_sine_header(tmp_path):
+    vectors = write_sine(tmp_path / "sine.vec")
+    assert vectors.header["stimulus"] == "sine"
+    assert vectors.number("record_start") == pytest.approx(405e-9)
+    assert vectors.integer("samples") == 128
+    assert vectors.integer("cycles") == 15
+    assert vectors.number("period") == pytest.approx(5e-9)
+    assert vectors.number("clk_first_rise") == pytest.approx(2.5e-9)
+    assert vectors.number("setup") == pytest.approx(1e-9)
+    assert vectors.number("hold") == pytest.approx(1e-9)
+    assert vectors.number("pd_release") == pytest.approx(50e-9)
+    assert vectors.number("record_start") == pytest.approx(capture_edge(80))
+
+
+def test_sine_round_trip(tmp_path):
+    vectors = write_sine(tmp_path / "sine.vec")
+    edges = record_edges(vectors)
+    assert list(vectors.codes_at(edges)) == list(sine_codes())
+    for edge, code in zip(edges, sine_codes()):
+        assert vectors.bits_at(edge) == word_bits(code)
+        assert vectors.pd_at(edge) == 0
+
+
+def test_lead_in_continues_the_sine(tmp_path):
+    vectors = write_sine(tmp_path / "sine.vec")
+    edges = record_edges(vectors, first=-10, count=10)
+    assert list(vectors.codes_at(edges)) == list(sine_codes(first=-10, count=10))
+    assert vectors.code_at(edges[0] - 5e-9) == 128
+
+
+def test_power_down_and_wake_at_mid_scale(tmp_path):
+    vectors = write_sine(tmp_path / "sine.vec")
+    assert vectors.pd_at(0.0) == 1
+    assert vectors.pd_at(50e-9 - EPSILON) == 1
+    assert vectors.pd_at(50e-9) == 0
+    for time in np.arange(0.0, 352e-9, 1.1e-9):
+        assert vectors.code_at(time) == 128
+
+
+@pytest.mark.parametrize("setup, hold", [(1.0e-9, 1.0e-9), (1.2e-9, 0.4e-9), (0.4e-9, 1.2e-9)])
+def test_word_valid_only_in_window(tmp_path, setup, hold):
+    vectors = write_sine(tmp_path / "sine.vec", setup=setup, hold=hold)
+    for edge, code in zip(record_edges(vectors), sine_codes()):
+        inverse = [1 - bit for bit in word_bits(code)]
+        assert vectors.code_at(edge - setup + EPSILON) == code
+        assert vectors.code_at(edge + hold - EPSILON) == code
+        assert vectors.bits_at(edge - setup - EPSILON) == inverse
+        assert vectors.bits_at(edge + hold + EPSILON) == inverse
+
+
+def test_window_must_fit_the_cycle(tmp_path):
+    with pytest.raises(MeasurementError, match="setup"):
+        write_sine(tmp_path / "sine.vec", setup=2.6e-9)
+    with pytest.raises(MeasurementError, match="hold"):
+        write_sine(tmp_path / "sine.vec", hold=2.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Wake file
+# ------------------------------------------------------------------------------
+
+def test_wake_file(tmp_path):
+    vectors = write_wake(tmp_path / "wake.vec")
+    assert vectors.header["stimulus"] == "wake"
+    assert vectors.number("pd_release") == pytest.approx(300e-9)
+    for time in (0.0, 150e-9, 300e-9 - EPSILON, 300e-9, 1e-6):
+        assert vectors.code_at(time) == 255
+    assert vectors.pd_at(300e-9 - EPSILON) == 1
+    assert vectors.pd_at(300e-9) == 0
+    assert vectors.pd_at(1e-6) == 0
+
+
+# ------------------------------------------------------------------------------
+# Broken files
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, message", [
+    ("vectors_garbled.vec", "garbled"),
+    ("vectors_short.vec", "19 states"),
+    ("vectors_backwards.vec", "does not increase"),
+])
+def test_broken_vector_file_fails(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        Vectors.read(CASES / name)
+
+
+def test_missing_vector_file_or_key_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such"):
+        Vectors.read(tmp_path / "sine.vec")
+    vectors = write_wake(tmp_path / "wake.vec")
+    with pytest.raises(MeasurementError, match="record_start"):
+        vectors.number("record_start")
+    with pytest.raises(MeasurementError, match="before"):
+        vectors.code_at(-1e-9)
+
+
+# ------------------------------------------------------------------------------
+# ngspice round trip
+# ------------------------------------------------------------------------------
+
+DECK = """d_source to dac_bridge round trip
+a_stim [{digital}] stim
+.model stim d_source(input_file="sine.vec")
+a_bridge [{digital}] [{analog}] bridge
+.model bridge dac_bridge(out_low=0 out_high=1.8 out_undef=0.9
++ t_rise=50p t_fall=50p input_load=1e-15)
+vclk clk 0 pulse(0 1.8 2.475n 50p 50p 2.45n 5n)
+rclk clk 0 1meg
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 1.05u
+wrdata bits.txt v(clk) {saved}
+.endc
+.end
+"""
+
+
+def test_ngspice_reads_the_file(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    vectors = write_sine(tmp_path / "sine.vec")
+    names = [name.lower() for name in COLUMNS]
+    deck = DECK.format(digital=" ".join(names),
+                       analog=" ".join(f"a{name}" for name in names),
+                       saved=" ".join(f"v(a{name})" for name in names))
+    (tmp_path / "bridge.cir").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "bridge.cir"], cwd=tmp_path,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    table = read_table(tmp_path / "bits.txt", ["time", "v(clk)"])
+    time = table["time"]
+    falls = crossings(time, table["v(clk)"], 0.9, "fall")
+    edges = record_edges(vectors)
+    assert np.min(np.abs(falls[:, None] - edges[None, :]), axis=0).max() < 1e-12
+
+    for edge, code in zip(edges, sine_codes()):
+        bits = [int(np.interp(edge, time, table[f"v(a{name})"]) > 0.9) for name in names]
+        assert bits_code(bits[:-1]) == code
+        assert bits[-1] == 0
+        outside = [int(np.interp(edge - 1.3e-9, time, table[f"v(a{name})"]) > 0.9)
+                   for name in names[:-1]]
+        assert bits_code(outside) == 255 - code

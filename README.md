@@ -1,0 +1,76 @@
+<!-- ------------------------------------------------------------------------------
+     README.md  ---  Kitrel transmit DAC, overview and results
+     ------------------------------------------------------------------------------ -->
+
+# Kitrel
+
+Kitrel is an 8-bit, 200 MS/s current-steering transmit DAC in SKY130 (sky130A)
+for the line driver of a copper Ethernet PHY. Two identical sub-DACs of 2.56 mA
+full scale (10 uA LSB) resample every unit cell with its own clocked pair.
+Sub-DAC B takes each word half a cycle after A, and the two return-to-zero
+streams fill each other into one NRZ output. Between bursts the macro sleeps,
+and a SystemVerilog sequencer brings it back from power-down.
+
+## 1 Block diagram
+
+The analog macro `kitrel_dac` holds every block below except the sequencer,
+which runs in d_cosim beside it.
+
+```
+ CLK ─► PD gate ─► kitrel_clock ─► SCLK ───────────────────────► kitrel_sequencer ─► BEN REN MUTE
+ PD ──┘            (NOR)        ├─► REN gate ─► splitter ─► RCK/RCKB ─► 5-level tree ─┐
+                                └─► BEN gate ─► copy of the tree path ─► CKLA CKLB      │
+ T[14:0] B[3:0] ─► 19 kitrel_latch (A, CLK fall) ─► 19 kitrel_latch (B, CLK rise)       ▼
+                          └── DP/DN ──────────────────────────► 38 switching cells ─► OUTP/OUTN
+ IREF 20 uA ─► kitrel_bias ─► VBN (13x line drive) ─► 2 × 255 kitrel_unit             │
+                          └─► VCAS (0 V in power-down) ─► cascodes           kitrel_load, 2 × 125 Ω
+```
+
+| Block | Source | Contents |
+|---|---|---|
+| kitrel_unit | xschem | One nfet_01v8 unit source, 2 x 3.2 um |
+| kitrel_switch16/8/4/2/1 | xschem | Cascode, resampling pair, data pair and trickle sink of one weight |
+| kitrel_tree | xschem | One stage of the complementary resampling tree |
+| kitrel_latch | xschem | Flip-flop, mute multiplexer and low-crossing driver |
+| kitrel_clock | xschem | PD gate, REN and BEN gating, splitter, latch clocks through a copy of the tree path |
+| kitrel_bias | xschem | Wide-swing bias, separate reference node, 13x active line drive |
+| kitrel_load | xschem | Two 125 ohm res_high_po loads |
+| kitrel_core | SPICE | Both unit arrays, 38 switching cells, 62-stage tree |
+| kitrel_dac | SPICE | Core, 38 latches, clock, bias and loads |
+| kitrel_sequencer | SystemVerilog | Reset synchroniser, BEN, settle count, REN, unmute |
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+The tools come with the machine: ngspice, xschem, Icarus Verilog, Yosys and the
+sky130A PDK. Python needs numpy and pytest (scipy is not needed by the
+measurement code). The sign-off tool `signoff` is also required. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`.
+
+The main job, the sine bench at the typical corner, printing its SFDR:
+
+    make sine
+
+The tests (measurement tests, then `signoff run` on every configuration in
+`signoff/`):
+
+    make check
+
+`.ci/run` installs the Python packages and runs the same command.
+
+## 4 Files
+
+| Path | Contents |
+|---|---|
+| `xschem/` | Leaf cells |
+| `spice/` | kitrel_core and kitrel_dac |
+| `rtl/` | Sequencer and its d_cosim wrapper |
+| `benches/` | sine, wake and inl decks; `blocks/` holds block benches |
+| `kitrel/` | Measurement code and stimulus generator |
+| `tests/` | Measurement tests, `cases/` and planted faults in `faults/` |
+| `signoff/` | Configuration, locked limits and the pending list |
+| `doc/` | Design review, design failures and the sequencer |
