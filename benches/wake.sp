@@ -22,37 +22,39 @@ iref   viref  iref  20u
 * The host holds code 255 throughout. PD is high from the start, so the
 * sequencer and the clock gating latches begin cleared, and falls at 300 ns.
 
+* Each bridge gives the complement, and a kit inverter drives the pin.
+
 astim  [d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0 d_pd]  host_words
 abrg   [d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0 d_pd]
 +      [s_t14 s_t13 s_t12 s_t11 s_t10 s_t9 s_t8 s_t7 s_t6 s_t5 s_t4 s_t3 s_t2 s_t1 s_t0 s_b3 s_b2 s_b1 s_b0 s_pd]  host_levels
 .model host_words  d_source(input_file="$ROOT/build/stimulus/wake.vec")
-.model host_levels dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
+.model host_levels dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2}
 +                             input_load=1f t_rise=100p t_fall=100p)
 
-xht14 s_t14 0 0 vdrv vdrv t14 sky130_fd_sc_hd__buf_2
-xht13 s_t13 0 0 vdrv vdrv t13 sky130_fd_sc_hd__buf_2
-xht12 s_t12 0 0 vdrv vdrv t12 sky130_fd_sc_hd__buf_2
-xht11 s_t11 0 0 vdrv vdrv t11 sky130_fd_sc_hd__buf_2
-xht10 s_t10 0 0 vdrv vdrv t10 sky130_fd_sc_hd__buf_2
-xht9  s_t9  0 0 vdrv vdrv t9  sky130_fd_sc_hd__buf_2
-xht8  s_t8  0 0 vdrv vdrv t8  sky130_fd_sc_hd__buf_2
-xht7  s_t7  0 0 vdrv vdrv t7  sky130_fd_sc_hd__buf_2
-xht6  s_t6  0 0 vdrv vdrv t6  sky130_fd_sc_hd__buf_2
-xht5  s_t5  0 0 vdrv vdrv t5  sky130_fd_sc_hd__buf_2
-xht4  s_t4  0 0 vdrv vdrv t4  sky130_fd_sc_hd__buf_2
-xht3  s_t3  0 0 vdrv vdrv t3  sky130_fd_sc_hd__buf_2
-xht2  s_t2  0 0 vdrv vdrv t2  sky130_fd_sc_hd__buf_2
-xht1  s_t1  0 0 vdrv vdrv t1  sky130_fd_sc_hd__buf_2
-xht0  s_t0  0 0 vdrv vdrv t0  sky130_fd_sc_hd__buf_2
-xhb3  s_b3  0 0 vdrv vdrv b3  sky130_fd_sc_hd__buf_2
-xhb2  s_b2  0 0 vdrv vdrv b2  sky130_fd_sc_hd__buf_2
-xhb1  s_b1  0 0 vdrv vdrv b1  sky130_fd_sc_hd__buf_2
-xhb0  s_b0  0 0 vdrv vdrv b0  sky130_fd_sc_hd__buf_2
-xhpd  s_pd  0 0 vdrv vdrv pd  sky130_fd_sc_hd__buf_2
+xht14 s_t14 0 0 vdrv vdrv t14 sky130_fd_sc_hd__inv_1
+xht13 s_t13 0 0 vdrv vdrv t13 sky130_fd_sc_hd__inv_1
+xht12 s_t12 0 0 vdrv vdrv t12 sky130_fd_sc_hd__inv_1
+xht11 s_t11 0 0 vdrv vdrv t11 sky130_fd_sc_hd__inv_1
+xht10 s_t10 0 0 vdrv vdrv t10 sky130_fd_sc_hd__inv_1
+xht9  s_t9  0 0 vdrv vdrv t9  sky130_fd_sc_hd__inv_1
+xht8  s_t8  0 0 vdrv vdrv t8  sky130_fd_sc_hd__inv_1
+xht7  s_t7  0 0 vdrv vdrv t7  sky130_fd_sc_hd__inv_1
+xht6  s_t6  0 0 vdrv vdrv t6  sky130_fd_sc_hd__inv_1
+xht5  s_t5  0 0 vdrv vdrv t5  sky130_fd_sc_hd__inv_1
+xht4  s_t4  0 0 vdrv vdrv t4  sky130_fd_sc_hd__inv_1
+xht3  s_t3  0 0 vdrv vdrv t3  sky130_fd_sc_hd__inv_1
+xht2  s_t2  0 0 vdrv vdrv t2  sky130_fd_sc_hd__inv_1
+xht1  s_t1  0 0 vdrv vdrv t1  sky130_fd_sc_hd__inv_1
+xht0  s_t0  0 0 vdrv vdrv t0  sky130_fd_sc_hd__inv_1
+xhb3  s_b3  0 0 vdrv vdrv b3  sky130_fd_sc_hd__inv_1
+xhb2  s_b2  0 0 vdrv vdrv b2  sky130_fd_sc_hd__inv_1
+xhb1  s_b1  0 0 vdrv vdrv b1  sky130_fd_sc_hd__inv_1
+xhb0  s_b0  0 0 vdrv vdrv b0  sky130_fd_sc_hd__inv_1
+xhpd  s_pd  0 0 vdrv vdrv pd  sky130_fd_sc_hd__inv_1
 
 * clock: first rising edge at 2.5 ns
-vclk   s_clk  0  pulse(0 {vdd} 2.45n 100p 100p 2.4n 5n)
-xhclk  s_clk  0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+vclk   s_clk  0  pulse({vdd} 0 2.45n 100p 100p 2.4n 5n)
+xhclk  s_clk  0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
 * Sequencer in d_cosim
@@ -63,11 +65,11 @@ aseq    [q_pd q_sclk] [q_mute q_ren q_ben]  sequencer
 aseqout [q_mute q_ren q_ben] [s_mute s_ren s_ben]  sequencer_out
 .model sequencer_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model sequencer     d_cosim(simulation="$ROOT/build/rtl/kitrel_sequencer_cosim.so" delay=10p)
-.model sequencer_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
+.model sequencer_out dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2}
 +                               input_load=1f t_rise=100p t_fall=100p)
-xhben   s_ben  0 0 vdrv vdrv ben  sky130_fd_sc_hd__buf_2
-xhren   s_ren  0 0 vdrv vdrv ren  sky130_fd_sc_hd__buf_2
-xhmute  s_mute 0 0 vdrv vdrv mute sky130_fd_sc_hd__buf_4
+xhben   s_ben  0 0 vdrv vdrv ben  sky130_fd_sc_hd__inv_1
+xhren   s_ren  0 0 vdrv vdrv ren  sky130_fd_sc_hd__inv_1
+xhmute  s_mute 0 0 vdrv vdrv mute sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
 * DAC and line driver input
@@ -90,7 +92,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk pd outp outn vdd#branch xdac.vbn xdac.vcas
-tran 0.5n 750n
+tran 0.5n 650n
 let vbn = v(xdac.vbn)
 let vcas = v(xdac.vcas)
 wrdata wake.txt v(pd) v(clk) v(outp) v(outn) i(vdd) vbn vcas

@@ -52,6 +52,6 @@ models as the sign-off benches.
      - Scratch transient of the bias block bench, power-down after active
    * - The sequencer counted every clock edge twice in the block bench.
      - The adc_bridge had separate low and high thresholds, so the clock
-       passed through X, which Icarus takes as a rising edge both ways.
+       passed through X, which the logic simulator took as a rising edge both ways.
      - One threshold at half the supply for every bridge into the sequencer.
      - ``benches/blocks/seq_cosim.sp`` at tt

@@ -35,7 +35,7 @@ ren    output    dout[1]     output 1         Resampling clock enable, low in po
 mute   output    dout[2]     output 0         Mute, high in power-down
 ====== ========= =========== ================ ===============================================
 
-d_cosim with Icarus places the most significant bit of a vector first, so the instance lists its
+d_cosim places the most significant bit of a vector first, so the instance lists its
 nodes as ``[pd sclk]`` and ``[mute ren ben]``.
 
 3 Timing
@@ -64,18 +64,20 @@ in their power-down states, and it checks that the next release counts the full 
 4 Co-simulation
 ---------------
 
-``make rtl`` compiles the wrapper and the sequencer with Icarus into
-``build/rtl/kitrel_sequencer_cosim.vvp``, which d_cosim loads through ``simulation="ivlng"``. The
-path in ``sim_args`` is relative to the folder where ngspice runs. The bench is run from the
-project root with ``ngspice -b benches/blocks/seq_cosim.sp``.
+``make rtl`` builds the wrapper and the sequencer with Verilator into
+``build/rtl/kitrel_sequencer_cosim.so`` through ngspice's ``vlnggen`` script, and d_cosim
+loads that library. The benches name it from the project root (``$ROOT`` in a sign-off deck).
+The bench is run from the project root with ``ngspice -b benches/blocks/seq_cosim.sp``.
+
+Icarus through d_cosim was tried first and dropped. Its shim prints an error line whenever
+ngspice rejects a time step that lies after a logic event, and a sign-off run takes any error
+line as a failed simulation. The Verilator shim steps to the same times without that message,
+and the block bench gives the same figures with either.
 
 The adc_bridge that feeds SCLK must have one threshold (``in_low`` equal to ``in_high``). A
-window between the two passes X to the model, and Icarus takes both 0 to X and X to 1 as rising
-edges, which doubles every count.
+window between the two passes X to the model, which a simulator can take as two rising edges,
+and that doubles every count.
 
 Note that the d_cosim outputs are 0 until PD has reached the model through the bridges. MUTE is
 therefore low at the operating point of a deck that starts in power-down, and in the bench it
-rises 61 ps into the transient.
-
-If the compiled file is missing, Icarus reports that it cannot open it and ngspice then waits
-forever in the transient instead of stopping, so ``make rtl`` must run first.
+rises 61 ps into the transient. MUTE clears the data flip-flops within that first nanosecond.

@@ -26,8 +26,8 @@ LEAD_IN         = 10
 TRAIL           = 2
 PHASE           = 0.0
 
-SINE_PD_RELEASE = 50e-9
-SINE_WAKE       = 300e-9
+SINE_PD_RELEASE = 20e-9
+SINE_WAKE       = 220e-9
 WAKE_PD_RELEASE = 300e-9
 WAKE_CODE       = 255
 MID_CODE        = 128

@@ -75,7 +75,7 @@ def sine_bench(directory, vectors, vdd=VDD, current=5e-3, lag=False, second_gain
         levels += [vd_level(codes[cycle]), second_gain * vd_level(previous)]
     vd = steps(np.array(edges), np.array(levels), OUTPUT_RAMP, 0.0)
 
-    supply = steps(np.array([300e-9]), np.array([current_sign * current]),
+    supply = steps(np.array([250e-9]), np.array([current_sign * current]),
                    1e-9, current_sign * 1e-3)
 
     grid = np.unique(np.concatenate([clk[0], ck[0], vd[0], supply[0], [stop]]))

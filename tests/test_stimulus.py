@@ -59,15 +59,15 @@ def test_sine_codes_span_full_scale():
 def test_sine_header(tmp_path):
     vectors = write_sine(tmp_path / "sine.vec")
     assert vectors.header["stimulus"] == "sine"
-    assert vectors.number("record_start") == pytest.approx(405e-9)
+    assert vectors.number("record_start") == pytest.approx(295e-9)
     assert vectors.integer("samples") == 128
     assert vectors.integer("cycles") == 15
     assert vectors.number("period") == pytest.approx(5e-9)
     assert vectors.number("clk_first_rise") == pytest.approx(2.5e-9)
     assert vectors.number("setup") == pytest.approx(1e-9)
     assert vectors.number("hold") == pytest.approx(1e-9)
-    assert vectors.number("pd_release") == pytest.approx(50e-9)
-    assert vectors.number("record_start") == pytest.approx(capture_edge(80))
+    assert vectors.number("pd_release") == pytest.approx(20e-9)
+    assert vectors.number("record_start") == pytest.approx(capture_edge(58))
 
 
 def test_sine_round_trip(tmp_path):
@@ -89,9 +89,9 @@ def test_lead_in_continues_the_sine(tmp_path):
 def test_power_down_and_wake_at_mid_scale(tmp_path):
     vectors = write_sine(tmp_path / "sine.vec")
     assert vectors.pd_at(0.0) == 1
-    assert vectors.pd_at(50e-9 - EPSILON) == 1
-    assert vectors.pd_at(50e-9) == 0
-    for time in np.arange(0.0, 352e-9, 1.1e-9):
+    assert vectors.pd_at(20e-9 - EPSILON) == 1
+    assert vectors.pd_at(20e-9) == 0
+    for time in np.arange(0.0, 242e-9, 1.1e-9):
         assert vectors.code_at(time) == 128
 
 

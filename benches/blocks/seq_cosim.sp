@@ -22,8 +22,8 @@ bgate  sclk 0  v = v(clk) * (1.8 - v(pd)) / 1.8
 * Sequencer
 * ------------------------------------------------------------------------------
 * Both bridge thresholds sit at mid-supply. A window between in_low and in_high
-* would pass X, and Icarus takes both 0-X and X-1 as a posedge of clk, which
-* doubles every count.
+* would pass X, which the logic simulator can take as a posedge of clk both ways,
+* and that doubles every count.
 
 ain    [pd sclk] [pd_d sclk_d]  sequencer_in
 aseq   [pd_d sclk_d] [mute_d ren_d ben_d]  sequencer_cosim

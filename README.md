@@ -45,7 +45,7 @@ RESULTS_TABLE
 
 ## 3 Use
 
-The tools come with the machine: ngspice, xschem, Icarus Verilog, Yosys and the
+The tools come with the machine: ngspice, xschem, Verilator, Yosys and the
 sky130A PDK. Python needs numpy and pytest (scipy is not needed by the
 measurement code). The sign-off tool `signoff` is also required. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
