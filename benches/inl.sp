@@ -233,20 +233,18 @@ irepn  repn 0  1m
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* Each point of this sweep costs ngspice a fresh operating point, and plain
-* Newton seldom converges here, so each goes straight to gmin stepping in
-* small steps.
-* With the transient fallback off, a point that does not converge stops the
-* run. A point solved into a false state moves the held nodes; then that
-* sweep's table is not written and the measurement fails.
+* Plain Newton seldom converges from one code to the next here, so most
+* points take a short gmin stepping, about 1.5 s each. A point solved into a
+* false state moves the bias or clock nodes that should be held; then that
+* sweep's table is not written and the measurement fails. The sum of the
+* outputs is printed and not held, because output impedance and mismatch
+* move it.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save code outp outn vdd rck rckb vbn vcas vrep repp repn
-optran 0 1 1 0 10u 0
-option gminfactor=3
 
 * ------------------------------------------------------------------------------
 * Sub-DAC A
@@ -258,7 +256,8 @@ let sum       = v(outp) + v(outn)
 let sum_dev   = vecmax(sum) - vecmin(sum)
 let bias_dev  = vecmax(abs(v(vbn) - v(vbn)[0])) + vecmax(abs(v(vcas) - v(vcas)[0]))
 let clk_low   = v(vdd)[0] - vecmin(abs(v(rck) - v(rckb)))
-if (sum_dev < 250u) & (bias_dev < 1m) & (clk_low < 20m)
+print sum_dev bias_dev clk_low
+if (bias_dev < 1m) & (clk_low < 20m)
   wrdata inl_a.txt v(code) v(outp) v(outn)
 else
   echo inl: sub-DAC A sweep left its held nodes, no table written
@@ -267,7 +266,11 @@ end
 * load replica, 1 mA a side
 let rdrop     = (2 * v(vrep) - v(repp) - v(repn)) / 2
 let rload_ohm = rdrop[0] / 1e-3
-let lsb_a_mv  = 1000 * (vd[255] - vd[0]) / 255
+meas dc p0_a find v(outp) at=0
+meas dc n0_a find v(outn) at=0
+meas dc p255_a find v(outp) at=255
+meas dc n255_a find v(outn) at=255
+let lsb_a_mv  = 1000 * ((n255_a - p255_a) - (n0_a - p0_a)) / 255
 let lsb_a_ua  = 1000 * lsb_a_mv / (2 * rload_ohm)
 let vbn_mv    = 1000 * v(vbn)[0]
 let vcas_mv   = 1000 * v(vcas)[0]
@@ -284,7 +287,8 @@ let sum       = v(outp) + v(outn)
 let sum_dev   = vecmax(sum) - vecmin(sum)
 let bias_dev  = vecmax(abs(v(vbn) - v(vbn)[0])) + vecmax(abs(v(vcas) - v(vcas)[0]))
 let clk_low   = v(vdd)[0] - vecmin(abs(v(rck) - v(rckb)))
-if (sum_dev < 250u) & (bias_dev < 1m) & (clk_low < 20m)
+print sum_dev bias_dev clk_low
+if (bias_dev < 1m) & (clk_low < 20m)
   wrdata inl_b.txt v(code) v(outp) v(outn)
 else
   echo inl: sub-DAC B sweep left its held nodes, no table written
@@ -292,7 +296,11 @@ end
 
 let rdrop     = (2 * v(vrep) - v(repp) - v(repn)) / 2
 let rload     = rdrop[0] / 1e-3
-let lsb_b_mv  = 1000 * (vd[255] - vd[0]) / 255
+meas dc p0_b find v(outp) at=0
+meas dc n0_b find v(outn) at=0
+meas dc p255_b find v(outp) at=255
+meas dc n255_b find v(outn) at=255
+let lsb_b_mv  = 1000 * ((n255_b - p255_b) - (n0_b - p0_b)) / 255
 let lsb_b_ua  = 1000 * lsb_b_mv / (2 * rload)
 print lsb_b_mv lsb_b_ua
 .endc

@@ -55,3 +55,30 @@ models as the sign-off benches.
        passed through X, which the logic simulator took as a rising edge both ways.
      - One threshold at half the supply for every bridge into the sequencer.
      - ``benches/blocks/seq_cosim.sp`` at tt
+   * - The VBN settling of the bias bench read 135 ns instead of 84 ns, and
+       its time constant 20.3 ns instead of 17.2 ns.
+     - ngspice's device bypass (``bypass=1``), tried to speed up the
+       whole-DAC transients, skips devices whose voltages change little and
+       so stalls a slow exponential.
+     - The sign-off runs use KLU without bypass. KLU alone gave the same
+       figures as the default solver.
+     - ``signoff sim signoff/kitrel.toml bias --corner tt``, with and without
+       bypass
+   * - The first wake run at tt gave no figures.
+     - The Icarus shim of d_cosim prints an error line whenever ngspice
+       rejects a time step after a logic event, and such a line voids a run.
+     - The sequencer is loaded through Verilator (``vlnggen``), whose shim
+       steps the same way without the message.
+     - ``signoff sim signoff/kitrel.toml wake --corner tt``
+   * - Every INL sample reached its 30-minute limit.
+     - The kit buffers on the data pins made each code step of the .dc sweep
+       fail Newton and fall back to source stepping, about a minute a code.
+     - The inl bench drives the data and clock pins through 100 ohm instead.
+       A four-code scratch sweep then took 1.2 s a code.
+     - First clean-clone CI run, ``benches/inl.sp`` at tt with 8 samples
+   * - The rows held at every corner were never run at ss_cold and ff_hot.
+     - The cells were given to the sign-off as ``netlist`` files, which it
+       reads as characterised netlists of one corner.
+     - The cells are given as ``schematic`` files.
+     - ``signoff run --only spec`` on a copy with 1 ns transients
+

@@ -262,8 +262,14 @@ def measure_wake(rundir, vector=None):
 # ------------------------------------------------------------------------------
 
 def transfer(path):
+    """Endpoint fit of one sub-DAC's sweep, read at the integer codes.
+
+    The bench may step finer than one code, so rows between codes are dropped.
+    """
     table = read_table(path, INL_COLUMNS, min_rows=1)
-    result = endpoint_fit(table["v(code)"], differential(table))
+    codes = table["v(code)"]
+    whole = np.abs(codes - np.round(codes)) < 1e-6
+    result = endpoint_fit(codes[whole], differential(table)[whole])
     if result.lsb < 0:
         raise MeasurementError(f"{path}: vd falls as the code rises (OUTP and OUTN swapped)")
     return result

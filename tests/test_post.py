@@ -14,8 +14,8 @@ from kitrel import MeasurementError
 from kitrel.post import main, measure_inl, measure_sine, measure_wake, nrz_check
 from kitrel.spectrum import sfdr
 from kitrel.stimulus import sine_codes, write_sine, write_wake
-from synthetic import (UNIT_VD, bowed_transfer, inl_bench, sine_bench, vd_level,
-                       wake_answer, wake_bench)
+from synthetic import (COMMON, UNIT_VD, VDD, bowed_transfer, inl_bench, sine_bench, vd_level,
+                       wake_answer, wake_bench, write_table)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -245,3 +245,27 @@ def test_inl_needs_both_halves(tmp_path, capsys):
     inl_bench(tmp_path / "inl_a.txt", bowed_transfer(bow_lsb=0.3))
     assert main(["inl", str(tmp_path)]) == 1
     assert "inl_b.txt" in capsys.readouterr().err
+
+
+def quarter_sweep(path, vd, offset=0.0):
+    """The same transfer swept in quarter codes, with junk between the codes."""
+    code = np.arange(0, 255.001, 0.25) + offset
+    level = np.interp(code, np.arange(256.0), vd) + 0.01 * (np.round(code) != code)
+    outp = VDD - COMMON - level / 2
+    outn = VDD - COMMON + level / 2
+    write_table(path, ["v-sweep", "v(code)", "v(outp)", "v(outn)"], code, [code, outp, outn])
+
+
+def test_quarter_code_sweep_reads_integer_codes(tmp_path):
+    quarter_sweep(tmp_path / "inl_a.txt", bowed_transfer(bow_lsb=0.6))
+    inl_bench(tmp_path / "inl_b.txt", bowed_transfer(bow_lsb=0.2))
+    result = measure_inl(tmp_path)
+    assert result["inl_a_lsb"] == pytest.approx(0.6, abs=1e-5)
+    assert result["inl_b_lsb"] == pytest.approx(0.2, abs=1e-5)
+
+
+def test_sweep_off_the_integer_codes_fails(tmp_path):
+    quarter_sweep(tmp_path / "inl_a.txt", bowed_transfer(bow_lsb=0.6), offset=0.1)
+    inl_bench(tmp_path / "inl_b.txt", bowed_transfer(bow_lsb=0.2))
+    with pytest.raises(MeasurementError):
+        measure_inl(tmp_path)

@@ -43,7 +43,35 @@ which runs in d_cosim beside it.
 
 RESULTS_TABLE
 
-## 3 Use
+## 3 Interface
+
+The pins of `kitrel_dac` are listed below. Logic levels are those of VDD.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V core supply and ground |
+| CLK | input | 200 MHz sample clock |
+| PD | input | Power-down, active high, asynchronous |
+| T[14:0] | input | Thermometer-coded MSBs, T[j] high for j < code / 16 |
+| B[3:0] | input | Binary LSBs, code modulo 16 |
+| IREF | input | 20 uA reference current into the pin |
+| BEN, REN, MUTE | input | From the sequencer: bias enable, resampling clock enable, mute |
+| SCLK | output | Gated clock for the sequencer |
+| OUTP, OUTN | output | Differential current output into the on-chip 125 ohm loads |
+
+The host launches each word on the rising edge of CLK. Sub-DAC A captures it on
+the falling edge, and sub-DAC B takes it from A on the next rising edge. The word
+at the pins must meet the window below at every corner. The sine bench holds
+each word valid only inside this window and drives its complement outside it,
+so a capture outside the window shows in the output.
+
+| Parameter | Value | Reference edge |
+|---|---|---|
+| Setup of T and B | 1.0 ns | falling edge of CLK |
+| Hold of T and B | 1.0 ns | falling edge of CLK |
+| NRZ period of a word at the output | from 0.5 to 1.5 periods after | falling edge of CLK |
+
+## 4 Use
 
 The tools come with the machine: ngspice, xschem, Verilator, Yosys and the
 sky130A PDK. Python needs numpy and pytest (scipy is not needed by the
@@ -62,7 +90,7 @@ The tests (measurement tests, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages and runs the same command.
 
-## 4 Files
+## 5 Files
 
 | Path | Contents |
 |---|---|
