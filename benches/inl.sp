@@ -6,12 +6,10 @@ Kitrel inl: static transfer of each sub-DAC, 256-code DC sweep
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
-* The reference and the load replica have their own supplies. Every input is
-* driven through 100 ohm. With kit buffers in their place, every code step of
-* the sweep failed Newton and fell back to source stepping, at about a minute
-* a code.
+* Drivers, the reference and the load replica have their own supplies.
 
 vdd    vdd    0  {vdd}
+vdrv   vdrv   0  {vdd}
 viref  viref  0  {vdd}
 vrep   vrep   0  {vdd}
 iref   viref  iref  20u
@@ -35,8 +33,8 @@ vhalf  half   0  0
 
 brck   s_rck   0  v = {vdd} * (v(half) < 0.5)
 brckb  s_rckb  0  v = {vdd} * (v(half) > 0.5)
-rhrck  s_rck rck 100
-rhrckb s_rckb rckb 100
+xhrck  s_rck   0 0 vdrv vdrv rck  sky130_fd_sc_hd__buf_2
+xhrckb s_rckb  0 0 vdrv vdrv rckb sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Data of sub-DAC A
@@ -84,45 +82,44 @@ bna1   s_na1   0  v = {vdd} - v(s_pa1)
 bna0   s_na0   0  v = {vdd} - v(s_pa0)
 
 * kit drivers
-rdpa18  s_pa18 dpa18 100
-rdpa17  s_pa17 dpa17 100
-rdpa16  s_pa16 dpa16 100
-rdpa15  s_pa15 dpa15 100
-rdpa14  s_pa14 dpa14 100
-rdpa13  s_pa13 dpa13 100
-rdpa12  s_pa12 dpa12 100
-rdpa11  s_pa11 dpa11 100
-rdpa10  s_pa10 dpa10 100
-rdpa9   s_pa9 dpa9 100
-rdpa8   s_pa8 dpa8 100
-rdpa7   s_pa7 dpa7 100
-rdpa6   s_pa6 dpa6 100
-rdpa5   s_pa5 dpa5 100
-rdpa4   s_pa4 dpa4 100
-rdpa3   s_pa3 dpa3 100
-rdpa2   s_pa2 dpa2 100
-rdpa1   s_pa1 dpa1 100
-rdpa0   s_pa0 dpa0 100
-rdna18  s_na18 dna18 100
-rdna17  s_na17 dna17 100
-rdna16  s_na16 dna16 100
-rdna15  s_na15 dna15 100
-rdna14  s_na14 dna14 100
-rdna13  s_na13 dna13 100
-rdna12  s_na12 dna12 100
-rdna11  s_na11 dna11 100
-rdna10  s_na10 dna10 100
-rdna9   s_na9 dna9 100
-rdna8   s_na8 dna8 100
-rdna7   s_na7 dna7 100
-rdna6   s_na6 dna6 100
-rdna5   s_na5 dna5 100
-rdna4   s_na4 dna4 100
-rdna3   s_na3 dna3 100
-rdna2   s_na2 dna2 100
-rdna1   s_na1 dna1 100
-rdna0   s_na0 dna0 100
-
+xdpa18  s_pa18  0 0 vdrv vdrv dpa18  sky130_fd_sc_hd__buf_2
+xdpa17  s_pa17  0 0 vdrv vdrv dpa17  sky130_fd_sc_hd__buf_2
+xdpa16  s_pa16  0 0 vdrv vdrv dpa16  sky130_fd_sc_hd__buf_2
+xdpa15  s_pa15  0 0 vdrv vdrv dpa15  sky130_fd_sc_hd__buf_2
+xdpa14  s_pa14  0 0 vdrv vdrv dpa14  sky130_fd_sc_hd__buf_2
+xdpa13  s_pa13  0 0 vdrv vdrv dpa13  sky130_fd_sc_hd__buf_2
+xdpa12  s_pa12  0 0 vdrv vdrv dpa12  sky130_fd_sc_hd__buf_2
+xdpa11  s_pa11  0 0 vdrv vdrv dpa11  sky130_fd_sc_hd__buf_2
+xdpa10  s_pa10  0 0 vdrv vdrv dpa10  sky130_fd_sc_hd__buf_2
+xdpa9   s_pa9   0 0 vdrv vdrv dpa9   sky130_fd_sc_hd__buf_2
+xdpa8   s_pa8   0 0 vdrv vdrv dpa8   sky130_fd_sc_hd__buf_2
+xdpa7   s_pa7   0 0 vdrv vdrv dpa7   sky130_fd_sc_hd__buf_2
+xdpa6   s_pa6   0 0 vdrv vdrv dpa6   sky130_fd_sc_hd__buf_2
+xdpa5   s_pa5   0 0 vdrv vdrv dpa5   sky130_fd_sc_hd__buf_2
+xdpa4   s_pa4   0 0 vdrv vdrv dpa4   sky130_fd_sc_hd__buf_2
+xdpa3   s_pa3   0 0 vdrv vdrv dpa3   sky130_fd_sc_hd__buf_2
+xdpa2   s_pa2   0 0 vdrv vdrv dpa2   sky130_fd_sc_hd__buf_2
+xdpa1   s_pa1   0 0 vdrv vdrv dpa1   sky130_fd_sc_hd__buf_2
+xdpa0   s_pa0   0 0 vdrv vdrv dpa0   sky130_fd_sc_hd__buf_2
+xdna18  s_na18  0 0 vdrv vdrv dna18  sky130_fd_sc_hd__buf_2
+xdna17  s_na17  0 0 vdrv vdrv dna17  sky130_fd_sc_hd__buf_2
+xdna16  s_na16  0 0 vdrv vdrv dna16  sky130_fd_sc_hd__buf_2
+xdna15  s_na15  0 0 vdrv vdrv dna15  sky130_fd_sc_hd__buf_2
+xdna14  s_na14  0 0 vdrv vdrv dna14  sky130_fd_sc_hd__buf_2
+xdna13  s_na13  0 0 vdrv vdrv dna13  sky130_fd_sc_hd__buf_2
+xdna12  s_na12  0 0 vdrv vdrv dna12  sky130_fd_sc_hd__buf_2
+xdna11  s_na11  0 0 vdrv vdrv dna11  sky130_fd_sc_hd__buf_2
+xdna10  s_na10  0 0 vdrv vdrv dna10  sky130_fd_sc_hd__buf_2
+xdna9   s_na9   0 0 vdrv vdrv dna9   sky130_fd_sc_hd__buf_2
+xdna8   s_na8   0 0 vdrv vdrv dna8   sky130_fd_sc_hd__buf_2
+xdna7   s_na7   0 0 vdrv vdrv dna7   sky130_fd_sc_hd__buf_2
+xdna6   s_na6   0 0 vdrv vdrv dna6   sky130_fd_sc_hd__buf_2
+xdna5   s_na5   0 0 vdrv vdrv dna5   sky130_fd_sc_hd__buf_2
+xdna4   s_na4   0 0 vdrv vdrv dna4   sky130_fd_sc_hd__buf_2
+xdna3   s_na3   0 0 vdrv vdrv dna3   sky130_fd_sc_hd__buf_2
+xdna2   s_na2   0 0 vdrv vdrv dna2   sky130_fd_sc_hd__buf_2
+xdna1   s_na1   0 0 vdrv vdrv dna1   sky130_fd_sc_hd__buf_2
+xdna0   s_na0   0 0 vdrv vdrv dna0   sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Data of sub-DAC B
 * ------------------------------------------------------------------------------
@@ -169,45 +166,44 @@ bnb1   s_nb1   0  v = {vdd} - v(s_pb1)
 bnb0   s_nb0   0  v = {vdd} - v(s_pb0)
 
 * kit drivers
-rdpb18  s_pb18 dpb18 100
-rdpb17  s_pb17 dpb17 100
-rdpb16  s_pb16 dpb16 100
-rdpb15  s_pb15 dpb15 100
-rdpb14  s_pb14 dpb14 100
-rdpb13  s_pb13 dpb13 100
-rdpb12  s_pb12 dpb12 100
-rdpb11  s_pb11 dpb11 100
-rdpb10  s_pb10 dpb10 100
-rdpb9   s_pb9 dpb9 100
-rdpb8   s_pb8 dpb8 100
-rdpb7   s_pb7 dpb7 100
-rdpb6   s_pb6 dpb6 100
-rdpb5   s_pb5 dpb5 100
-rdpb4   s_pb4 dpb4 100
-rdpb3   s_pb3 dpb3 100
-rdpb2   s_pb2 dpb2 100
-rdpb1   s_pb1 dpb1 100
-rdpb0   s_pb0 dpb0 100
-rdnb18  s_nb18 dnb18 100
-rdnb17  s_nb17 dnb17 100
-rdnb16  s_nb16 dnb16 100
-rdnb15  s_nb15 dnb15 100
-rdnb14  s_nb14 dnb14 100
-rdnb13  s_nb13 dnb13 100
-rdnb12  s_nb12 dnb12 100
-rdnb11  s_nb11 dnb11 100
-rdnb10  s_nb10 dnb10 100
-rdnb9   s_nb9 dnb9 100
-rdnb8   s_nb8 dnb8 100
-rdnb7   s_nb7 dnb7 100
-rdnb6   s_nb6 dnb6 100
-rdnb5   s_nb5 dnb5 100
-rdnb4   s_nb4 dnb4 100
-rdnb3   s_nb3 dnb3 100
-rdnb2   s_nb2 dnb2 100
-rdnb1   s_nb1 dnb1 100
-rdnb0   s_nb0 dnb0 100
-
+xdpb18  s_pb18  0 0 vdrv vdrv dpb18  sky130_fd_sc_hd__buf_2
+xdpb17  s_pb17  0 0 vdrv vdrv dpb17  sky130_fd_sc_hd__buf_2
+xdpb16  s_pb16  0 0 vdrv vdrv dpb16  sky130_fd_sc_hd__buf_2
+xdpb15  s_pb15  0 0 vdrv vdrv dpb15  sky130_fd_sc_hd__buf_2
+xdpb14  s_pb14  0 0 vdrv vdrv dpb14  sky130_fd_sc_hd__buf_2
+xdpb13  s_pb13  0 0 vdrv vdrv dpb13  sky130_fd_sc_hd__buf_2
+xdpb12  s_pb12  0 0 vdrv vdrv dpb12  sky130_fd_sc_hd__buf_2
+xdpb11  s_pb11  0 0 vdrv vdrv dpb11  sky130_fd_sc_hd__buf_2
+xdpb10  s_pb10  0 0 vdrv vdrv dpb10  sky130_fd_sc_hd__buf_2
+xdpb9   s_pb9   0 0 vdrv vdrv dpb9   sky130_fd_sc_hd__buf_2
+xdpb8   s_pb8   0 0 vdrv vdrv dpb8   sky130_fd_sc_hd__buf_2
+xdpb7   s_pb7   0 0 vdrv vdrv dpb7   sky130_fd_sc_hd__buf_2
+xdpb6   s_pb6   0 0 vdrv vdrv dpb6   sky130_fd_sc_hd__buf_2
+xdpb5   s_pb5   0 0 vdrv vdrv dpb5   sky130_fd_sc_hd__buf_2
+xdpb4   s_pb4   0 0 vdrv vdrv dpb4   sky130_fd_sc_hd__buf_2
+xdpb3   s_pb3   0 0 vdrv vdrv dpb3   sky130_fd_sc_hd__buf_2
+xdpb2   s_pb2   0 0 vdrv vdrv dpb2   sky130_fd_sc_hd__buf_2
+xdpb1   s_pb1   0 0 vdrv vdrv dpb1   sky130_fd_sc_hd__buf_2
+xdpb0   s_pb0   0 0 vdrv vdrv dpb0   sky130_fd_sc_hd__buf_2
+xdnb18  s_nb18  0 0 vdrv vdrv dnb18  sky130_fd_sc_hd__buf_2
+xdnb17  s_nb17  0 0 vdrv vdrv dnb17  sky130_fd_sc_hd__buf_2
+xdnb16  s_nb16  0 0 vdrv vdrv dnb16  sky130_fd_sc_hd__buf_2
+xdnb15  s_nb15  0 0 vdrv vdrv dnb15  sky130_fd_sc_hd__buf_2
+xdnb14  s_nb14  0 0 vdrv vdrv dnb14  sky130_fd_sc_hd__buf_2
+xdnb13  s_nb13  0 0 vdrv vdrv dnb13  sky130_fd_sc_hd__buf_2
+xdnb12  s_nb12  0 0 vdrv vdrv dnb12  sky130_fd_sc_hd__buf_2
+xdnb11  s_nb11  0 0 vdrv vdrv dnb11  sky130_fd_sc_hd__buf_2
+xdnb10  s_nb10  0 0 vdrv vdrv dnb10  sky130_fd_sc_hd__buf_2
+xdnb9   s_nb9   0 0 vdrv vdrv dnb9   sky130_fd_sc_hd__buf_2
+xdnb8   s_nb8   0 0 vdrv vdrv dnb8   sky130_fd_sc_hd__buf_2
+xdnb7   s_nb7   0 0 vdrv vdrv dnb7   sky130_fd_sc_hd__buf_2
+xdnb6   s_nb6   0 0 vdrv vdrv dnb6   sky130_fd_sc_hd__buf_2
+xdnb5   s_nb5   0 0 vdrv vdrv dnb5   sky130_fd_sc_hd__buf_2
+xdnb4   s_nb4   0 0 vdrv vdrv dnb4   sky130_fd_sc_hd__buf_2
+xdnb3   s_nb3   0 0 vdrv vdrv dnb3   sky130_fd_sc_hd__buf_2
+xdnb2   s_nb2   0 0 vdrv vdrv dnb2   sky130_fd_sc_hd__buf_2
+xdnb1   s_nb1   0 0 vdrv vdrv dnb1   sky130_fd_sc_hd__buf_2
+xdnb0   s_nb0   0 0 vdrv vdrv dnb0   sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Core, bias and loads
 * ------------------------------------------------------------------------------
@@ -233,18 +229,21 @@ irepn  repn 0  1m
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* Plain Newton seldom converges from one code to the next here, so most
-* points take a short gmin stepping, about 1.5 s each. A point solved into a
-* false state moves the bias or clock nodes that should be held; then that
-* sweep's table is not written and the measurement fails. The sum of the
-* outputs is printed and not held, because output impedance and mismatch
-* move it.
+* Each point of this sweep costs ngspice a fresh operating point, and plain
+* Newton seldom converges here, so each goes straight to gmin stepping in
+* small steps.
+* With the transient fallback off, a point that does not converge stops the
+* run. A point solved into a false state moves the supply current, the bias
+* or the clock, which stay put over a true sweep; then that sweep's table is
+* not written and the measurement fails.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save code outp outn vdd rck rckb vbn vcas vrep repp repn
+save code outp outn vdd vdd#branch rck rckb vbn vcas vrep repp repn
+optran 0 1 1 0 10u 0
+option gminfactor=3
 
 * ------------------------------------------------------------------------------
 * Sub-DAC A
@@ -252,25 +251,20 @@ save code outp outn vdd rck rckb vbn vcas vrep repp repn
 dc vcode 0 255 1
 
 let vd        = v(outn) - v(outp)
-let sum       = v(outp) + v(outn)
-let sum_dev   = vecmax(sum) - vecmin(sum)
+let isup_dev  = vecmax(i(vdd)) - vecmin(i(vdd))
 let bias_dev  = vecmax(abs(v(vbn) - v(vbn)[0])) + vecmax(abs(v(vcas) - v(vcas)[0]))
 let clk_low   = v(vdd)[0] - vecmin(abs(v(rck) - v(rckb)))
-print sum_dev bias_dev clk_low
-if (bias_dev < 1m) & (clk_low < 20m)
+if (isup_dev < 1u) & (bias_dev < 1m) & (clk_low < 20m)
   wrdata inl_a.txt v(code) v(outp) v(outn)
 else
   echo inl: sub-DAC A sweep left its held nodes, no table written
+  echo supply $&isup_dev A, bias $&bias_dev V, clock $&clk_low V
 end
 
 * load replica, 1 mA a side
 let rdrop     = (2 * v(vrep) - v(repp) - v(repn)) / 2
 let rload_ohm = rdrop[0] / 1e-3
-meas dc p0_a find v(outp) at=0
-meas dc n0_a find v(outn) at=0
-meas dc p255_a find v(outp) at=255
-meas dc n255_a find v(outn) at=255
-let lsb_a_mv  = 1000 * ((n255_a - p255_a) - (n0_a - p0_a)) / 255
+let lsb_a_mv  = 1000 * (vd[255] - vd[0]) / 255
 let lsb_a_ua  = 1000 * lsb_a_mv / (2 * rload_ohm)
 let vbn_mv    = 1000 * v(vbn)[0]
 let vcas_mv   = 1000 * v(vcas)[0]
@@ -283,24 +277,19 @@ alter vhalf dc = 1
 dc vcode 0 255 1
 
 let vd        = v(outn) - v(outp)
-let sum       = v(outp) + v(outn)
-let sum_dev   = vecmax(sum) - vecmin(sum)
+let isup_dev  = vecmax(i(vdd)) - vecmin(i(vdd))
 let bias_dev  = vecmax(abs(v(vbn) - v(vbn)[0])) + vecmax(abs(v(vcas) - v(vcas)[0]))
 let clk_low   = v(vdd)[0] - vecmin(abs(v(rck) - v(rckb)))
-print sum_dev bias_dev clk_low
-if (bias_dev < 1m) & (clk_low < 20m)
+if (isup_dev < 1u) & (bias_dev < 1m) & (clk_low < 20m)
   wrdata inl_b.txt v(code) v(outp) v(outn)
 else
   echo inl: sub-DAC B sweep left its held nodes, no table written
+  echo supply $&isup_dev A, bias $&bias_dev V, clock $&clk_low V
 end
 
 let rdrop     = (2 * v(vrep) - v(repp) - v(repn)) / 2
 let rload     = rdrop[0] / 1e-3
-meas dc p0_b find v(outp) at=0
-meas dc n0_b find v(outn) at=0
-meas dc p255_b find v(outp) at=255
-meas dc n255_b find v(outn) at=255
-let lsb_b_mv  = 1000 * ((n255_b - p255_b) - (n0_b - p0_b)) / 255
+let lsb_b_mv  = 1000 * (vd[255] - vd[0]) / 255
 let lsb_b_ua  = 1000 * lsb_b_mv / (2 * rload)
 print lsb_b_mv lsb_b_ua
 .endc

@@ -71,11 +71,15 @@ models as the sign-off benches.
        steps the same way without the message.
      - ``signoff sim signoff/kitrel.toml wake --corner tt``
    * - Every INL sample reached its 30-minute limit.
-     - The kit buffers on the data pins made each code step of the .dc sweep
-       fail Newton and fall back to source stepping, about a minute a code.
-     - The inl bench drives the data and clock pins through 100 ohm instead.
-       A four-code scratch sweep then took 1.2 s a code.
-     - First clean-clone CI run, ``benches/inl.sp`` at tt with 8 samples
+     - Plain Newton fails from one code to the next in this sweep, and with
+       KLU the fallbacks ended in source stepping, about a minute a code.
+     - The sweep skips the plain attempt and uses gmin stepping in small
+       steps (``optran`` and ``gminfactor=3``), about 1.2 s a code. With the
+       transient fallback off, an unconverged code stops the run, and a
+       code solved into a false state leaves the supply current, bias and
+       clock levels moved, so its table is not written.
+     - First clean-clone CI run, and scratch runs of ``benches/inl.sp`` at
+       tt with the sign-off's seeds 1 and 2
    * - The rows held at every corner were never run at ss_cold and ff_hot.
      - The cells were given to the sign-off as ``netlist`` files, which it
        reads as characterised netlists of one corner.
