@@ -1,3 +1,7 @@
+.. ------------------------------------------------------------------------------
+.. sequencer.rst  ---  wake-up sequencer, ports and timing
+.. ------------------------------------------------------------------------------
+
 Wake-up sequencer
 =================
 

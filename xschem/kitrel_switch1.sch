@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {kitrel_switch1.sch  ---  switching cell of 1 units} 0 -400 0 0 0.4 0.4 {}
+T {kitrel_switch1.sch  ---  switching cell of one unit} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=A}
 C {iopin.sym} 0 -280 0 0 {name=p2 lab=VCAS}
 C {iopin.sym} 0 -260 0 0 {name=p3 lab=CKP}
@@ -57,25 +57,25 @@ C {lab_pin.sym} 1320 170 0 0 {name=l25 lab=T}
 C {lab_pin.sym} 1280 200 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 1320 230 0 0 {name=l27 lab=T1}
 C {lab_pin.sym} 1320 200 0 0 {name=l28 lab=VSS}
-T {trickle: about 2.5 % of 1 units, in a stack of 4} 1360 240 0 0 0.2 0.2 {}
+T {trickle: about 2.5 % of one unit, in a stack of 4} 1360 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MTS1 W=0.42 L=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l29 lab=T1}
 C {lab_pin.sym} 1780 200 0 0 {name=l30 lab=VBN}
 C {lab_pin.sym} 1820 230 0 0 {name=l31 lab=T2}
 C {lab_pin.sym} 1820 200 0 0 {name=l32 lab=VSS}
-T {trickle: about 2.5 % of 1 units, in a stack of 4} 1860 240 0 0 0.2 0.2 {}
+T {trickle: about 2.5 % of one unit, in a stack of 4} 1860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MTS2 W=0.42 L=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l33 lab=T2}
 C {lab_pin.sym} 280 400 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 320 430 0 0 {name=l35 lab=T3}
 C {lab_pin.sym} 320 400 0 0 {name=l36 lab=VSS}
-T {trickle: about 2.5 % of 1 units, in a stack of 4} 360 440 0 0 0.2 0.2 {}
+T {trickle: about 2.5 % of one unit, in a stack of 4} 360 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MTS3 W=0.42 L=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l37 lab=T3}
 C {lab_pin.sym} 780 400 0 0 {name=l38 lab=VBN}
 C {lab_pin.sym} 820 430 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l40 lab=VSS}
-T {trickle: about 2.5 % of 1 units, in a stack of 4} 860 440 0 0 0.2 0.2 {}
+T {trickle: about 2.5 % of one unit, in a stack of 4} 860 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 400 0 0 {name=MXP W=7.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 1280 400 0 0 {name=l42 lab=CKP}

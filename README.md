@@ -8,7 +8,7 @@ Kitrel is an 8-bit, 200 MS/s current-steering transmit DAC in SKY130 (sky130A)
 for the line driver of a copper Ethernet PHY. Two identical sub-DACs of 2.56 mA
 full scale (10 uA LSB) resample every unit cell with its own clocked pair.
 Sub-DAC B takes each word half a cycle after A, and the two return-to-zero
-streams fill each other into one NRZ output. Between bursts the macro sleeps,
+streams fill each other into one not measured yet output. Between bursts the macro sleeps,
 and a SystemVerilog sequencer brings it back from power-down.
 
 ## 1 Block diagram
@@ -41,7 +41,51 @@ which runs in d_cosim beside it.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives each row of the specification with its limit and the
+worst figure over the corners or seeds that the row holds. Every figure comes
+from ngspice on the schematic netlists (transistors, with estimated wire loads);
+no layout is drawn yet and the model is not built. The run that made the
+figures is the clean-clone `.ci/run` of the commit that added this table, in
+`build/signoff/kitrel/spec/values.csv`.
+
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| sfdr_tt, SFDR at typical | at least 45 dBc | not measured yet | tt | schematic |
+| sfdr, SFDR at every corner | at least 45 dBc | not measured yet | | schematic |
+| power, active power | at most 22 mW | not measured yet | tt | schematic |
+| wake_tt, wake-up at typical | at most 500 ns | 202.5 ns | tt | schematic |
+| wake, wake-up at every corner | at most 500 ns | 202.5 ns | ss_cold | schematic |
+| wake_200 (stretch) | at most 200 ns | 202.5 ns | ss_cold | schematic |
+| ipd, power-down current | at most 20 uA | 12.6 uA | ff_hot | schematic |
+| inl, 8 seeds | at most 1 LSB | 0.153 LSB | tt | schematic |
+| dnl, 8 seeds | at most 0.5 LSB | 0.109 LSB | tt | schematic |
+| sfdr_model, model to Nyquist | at least 48 dBc | not built | | model |
+| model_agree | at most 3 dB | not built | | model |
+| seq_bench, seq_reset, flow rows | | not built | | logic |
+
+The project's own rows, from the review of the plan, are below.
+
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| bias_tau, VBN recovery time constant | at most 20 ns | 18.8 ns | ff_hot | schematic |
+| bias_vbn_settle, VBN within 0.3 mV | at most 150 ns | 116.6 ns | ff_hot | schematic |
+| bias_vcas_settle, VCAS within 1 % | at most 75 ns | 43.2 ns | ss_cold | schematic |
+| resampling_runs, CK edges a period | exactly 1 | not measured yet | all | schematic |
+
+Further figures printed by the benches (worst over the corners unless a
+corner is named) are listed below. They hold no row.
+
+| Figure | Value | Meaning |
+|---|---|---|
+| sine.hold_ns | not measured yet | Data pair moves after its pass device closes (review finding D1) |
+| sine.setup_ns | not measured yet | Data pair settled before its pass device opens |
+| sine.cascode_vds_min_mv | not measured yet | Cascode drain-source voltage through the crossings (D7) |
+| sine.s_min_mv | not measured yet | Lowest source node of the data pair (D7) |
+| sine.nrz_error_lsb | not measured yet | Either half period against the applied word (R2) |
+| sine.half_gain_ratio | not measured yet | Gain of B's half over A's half (R2) |
+| sine.lsb_mv, sine.fullscale_mv | not measured yet | Differential LSB and full scale at tt (D8) |
+| bias.power_mw | 0.70 mW at tt | Bias generator alone, over its 0.5 mW allocation |
+| CI wall time | not measured yet | Whole `.ci/run` on 8 cores |
 
 ## 3 Interface
 
@@ -69,7 +113,7 @@ so a capture outside the window shows in the output.
 |---|---|---|
 | Setup of T and B | 1.0 ns | falling edge of CLK |
 | Hold of T and B | 1.0 ns | falling edge of CLK |
-| NRZ period of a word at the output | from 0.5 to 1.5 periods after | falling edge of CLK |
+| not measured yet period of a word at the output | from 0.5 to 1.5 periods after | falling edge of CLK |
 
 ## 4 Use
 
