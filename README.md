@@ -8,7 +8,7 @@ Kitrel is an 8-bit, 200 MS/s current-steering transmit DAC in SKY130 (sky130A)
 for the line driver of a copper Ethernet PHY. Two identical sub-DACs of 2.56 mA
 full scale (10 uA LSB) resample every unit cell with its own clocked pair.
 Sub-DAC B takes each word half a cycle after A, and the two return-to-zero
-streams fill each other into one not measured yet output. Between bursts the macro sleeps,
+streams fill each other into one NRZ output. Between bursts the macro sleeps,
 and a SystemVerilog sequencer brings it back from power-down.
 
 ## 1 Block diagram
@@ -113,7 +113,7 @@ so a capture outside the window shows in the output.
 |---|---|---|
 | Setup of T and B | 1.0 ns | falling edge of CLK |
 | Hold of T and B | 1.0 ns | falling edge of CLK |
-| not measured yet period of a word at the output | from 0.5 to 1.5 periods after | falling edge of CLK |
+| NRZ period of a word at the output | from 0.5 to 1.5 periods after | falling edge of CLK |
 
 ## 4 Use
 
