@@ -85,4 +85,12 @@ models as the sign-off benches.
        reads as characterised netlists of one corner.
      - The cells are given as ``schematic`` files.
      - ``signoff run --only spec`` on a copy with 1 ns transients
+   * - At ss_cold the sine bench read vd falling as the code rose, and gave no
+       SFDR.
+     - The host word is valid only from 1 ns before to 1 ns after the CLK
+       fall, and the flip-flops of sub-DAC A capture later than that at the
+       slow corner (PD gate, gating, splitter, copy of the tree path, delay
+       and clock buffers), so they take the complement. Not fixed yet.
+     - Open: the capture delay must be cut, or the stated host window moved.
+     - Clean-clone CI run, ``benches/sine.sp`` at ss_cold
 

@@ -44,15 +44,16 @@ which runs in d_cosim beside it.
 The table below gives each row of the specification with its limit and the
 worst figure over the corners or seeds that the row holds. Every figure comes
 from ngspice on the schematic netlists (transistors, with estimated wire loads);
-no layout is drawn yet and the model is not built. The run that made the
-figures is the clean-clone `.ci/run` of the commit that added this table, in
-`build/signoff/kitrel/spec/values.csv`.
+no layout is drawn yet and the model is not built. The figures come from
+a clean-clone `.ci/run` of this design (`build/signoff/kitrel/spec/values.csv`),
+whose only failures outside the pending list were the two ss_cold sine rows
+that now stand in it.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| sfdr_tt, SFDR at typical | at least 45 dBc | not measured yet | tt | schematic |
-| sfdr, SFDR at every corner | at least 45 dBc | not measured yet | | schematic |
-| power, active power | at most 22 mW | not measured yet | tt | schematic |
+| sfdr_tt, SFDR at typical | at least 45 dBc | 57.3 dBc | tt | schematic |
+| sfdr, SFDR at every corner | at least 45 dBc | no figure at ss_cold (pending); 57.3 dBc at tt, 57.4 dBc at ff_hot | ss_cold | schematic |
+| power, active power | at most 22 mW | 11.8 mW | tt | schematic |
 | wake_tt, wake-up at typical | at most 500 ns | 202.5 ns | tt | schematic |
 | wake, wake-up at every corner | at most 500 ns | 202.5 ns | ss_cold | schematic |
 | wake_200 (stretch) | at most 200 ns | 202.5 ns | ss_cold | schematic |
@@ -70,22 +71,22 @@ The project's own rows, from the review of the plan, are below.
 | bias_tau, VBN recovery time constant | at most 20 ns | 18.8 ns | ff_hot | schematic |
 | bias_vbn_settle, VBN within 0.3 mV | at most 150 ns | 116.6 ns | ff_hot | schematic |
 | bias_vcas_settle, VCAS within 1 % | at most 75 ns | 43.2 ns | ss_cold | schematic |
-| resampling_runs, CK edges a period | exactly 1 | not measured yet | all | schematic |
+| resampling_runs, CK edges a period | exactly 1 | 1 at tt and ff_hot, no figure at ss_cold (pending) | ss_cold | schematic |
 
 Further figures printed by the benches (worst over the corners unless a
 corner is named) are listed below. They hold no row.
 
 | Figure | Value | Meaning |
 |---|---|---|
-| sine.hold_ns | not measured yet | Data pair moves after its pass device closes (review finding D1) |
-| sine.setup_ns | not measured yet | Data pair settled before its pass device opens |
-| sine.cascode_vds_min_mv | not measured yet | Cascode drain-source voltage through the crossings (D7) |
-| sine.s_min_mv | not measured yet | Lowest source node of the data pair (D7) |
-| sine.nrz_error_lsb | not measured yet | Either half period against the applied word (R2) |
-| sine.half_gain_ratio | not measured yet | Gain of B's half over A's half (R2) |
-| sine.lsb_mv, sine.fullscale_mv | not measured yet | Differential LSB and full scale at tt (D8) |
+| sine.hold_ns | 0.308 ns at ff_hot, 0.399 ns at tt | Data pair moves after its pass device closes (review finding D1) |
+| sine.setup_ns | 1.54 ns at tt, 1.73 ns at ff_hot | Data pair settled before its pass device opens |
+| sine.cascode_vds_min_mv | 208 mV at ss_cold, 293 mV at tt | Cascode drain-source voltage through the crossings (D7) |
+| sine.s_min_mv | 804 mV at ss_cold | Lowest source node of the data pair (D7) |
+| sine.nrz_error_lsb | 6.07 LSB at tt, 5.55 LSB at ff_hot | Either half period against the applied word (R2) |
+| sine.half_gain_ratio | 1.020 at tt, 1.018 at ff_hot | Gain of B's half over A's half (R2) |
+| sine.lsb_mv, sine.fullscale_mv | 2.48 mV and 633 mV at tt | Differential LSB and full scale at tt (D8) |
 | bias.power_mw | 0.70 mW at tt | Bias generator alone, over its 0.5 mW allocation |
-| CI wall time | not measured yet | Whole `.ci/run` on 8 cores |
+| CI wall time | about 71 minutes (the sine bench alone about 70) | Whole `.ci/run` on 8 cores |
 
 ## 3 Interface
 
