@@ -124,7 +124,8 @@ measurement code). The sign-off tool `signoff` is also required. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`.
 
-The main job, the sine bench at the typical corner, printing its SFDR:
+The main job, the sine bench at the typical corner, printing its SFDR (about an
+hour of one core, since it wakes the whole DAC and plays 140 samples):
 
     make sine
 
