@@ -117,4 +117,5 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - The host launches on the rising edge, and T and B must be valid from
        1 ns before to 1 ns after the falling edge. The sine bench drives the
        complement outside that window.
-     - ``benches/sine.sp`` with ``build/stimulus/sine.vec``
+     - ``benches/sine.sp`` with ``build/stimulus/sine.vec``. Open at ss_cold,
+       where the capture comes later than the 1 ns hold (signoff/pending)
