@@ -227,11 +227,23 @@ irepp  repp 0  1m
 irepn  repn 0  1m
 
 * ------------------------------------------------------------------------------
+* Sweep continuation
+* ------------------------------------------------------------------------------
+* The sign-off runs ngspice in HSPICE compatibility (ngbehavior=hsa), and there
+* dc solves every point as a fresh operating point, which this circuit reaches
+* only by gmin stepping. With an event-driven instance in the deck, dc takes its
+* XSPICE branch, which starts each point from the last one and falls back to a
+* fresh operating point only where that fails. The pull-down below is that
+* instance. It drives a digital node of its own and no analog node.
+
+apull  pull  sweep_hold
+.model sweep_hold d_pulldown(load = 1e-12)
+
+* ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* Each point of this sweep costs ngspice a fresh operating point, and plain
-* Newton seldom converges here, so each goes straight to gmin stepping in
-* small steps.
+* The first point of each sweep, and any point that fails to continue, skips
+* the plain attempt and goes to gmin stepping in small steps.
 * With the transient fallback off, a point that does not converge stops the
 * run. A point solved into a false state moves the supply current, the bias
 * or the clock, which stay put over a true sweep; then that sweep's table is

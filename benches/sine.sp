@@ -1,4 +1,4 @@
-Kitrel sine: coherent 15-cycle tone in 128 samples after a real wake-up
+Kitrel sine: coherent 15-cycle tone in 128 samples, started awake
 * ------------------------------------------------------------------------------
 * sine.sp  ---  whole DAC plays a coherent sine at 200 MS/s
 * ------------------------------------------------------------------------------
@@ -17,20 +17,15 @@ viref  viref  0  {vdd}
 iref   viref  iref  20u
 
 * ------------------------------------------------------------------------------
-* Host word and PD
+* Host word
 * ------------------------------------------------------------------------------
 * The host launches each word on the rising edge and holds it valid only from
-* 1 ns before to 1 ns after the capturing falling edge. Outside that window the
+* 1 ns before to 2 ns after the capturing falling edge. Outside that window the
 * pins carry the complement, so a capture at the wrong time shows in the output.
+* The PWL sources carry the complement of each pin, and a kit inverter drives
+* the pin.
 
-* Each bridge gives the complement, and a kit inverter drives the pin.
-
-astim  [d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0 d_pd]  host_words
-abrg   [d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_b3 d_b2 d_b1 d_b0 d_pd]
-+      [s_t14 s_t13 s_t12 s_t11 s_t10 s_t9 s_t8 s_t7 s_t6 s_t5 s_t4 s_t3 s_t2 s_t1 s_t0 s_b3 s_b2 s_b1 s_b0 s_pd]  host_levels
-.model host_words  d_source(input_file="$ROOT/build/stimulus/sine.vec")
-.model host_levels dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2}
-+                             input_load=1f t_rise=100p t_fall=100p)
+.include $ROOT/build/stimulus/sine.pwl
 
 xht14 s_t14 0 0 vdrv vdrv t14 sky130_fd_sc_hd__inv_1
 xht13 s_t13 0 0 vdrv vdrv t13 sky130_fd_sc_hd__inv_1
@@ -58,19 +53,14 @@ vclk   s_clk  0  pulse({vdd} 0 2.45n 100p 100p 2.4n 5n)
 xhclk  s_clk  0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
-* Sequencer in d_cosim
+* Sequencer outputs, awake
 * ------------------------------------------------------------------------------
+* The wake bench runs the sequencer from power-down and shows the resampling
+* clock starting, so this bench starts with BEN and REN high and MUTE low.
 
-aseqin  [pd sclk] [q_pd q_sclk]  sequencer_in
-aseq    [q_pd q_sclk] [q_mute q_ren q_ben]  sequencer
-aseqout [q_mute q_ren q_ben] [s_mute s_ren s_ben]  sequencer_out
-.model sequencer_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model sequencer     d_cosim(simulation="$ROOT/build/rtl/kitrel_sequencer_cosim.so" delay=10p)
-.model sequencer_out dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2}
-+                               input_load=1f t_rise=100p t_fall=100p)
-xhben   s_ben  0 0 vdrv vdrv ben  sky130_fd_sc_hd__inv_1
-xhren   s_ren  0 0 vdrv vdrv ren  sky130_fd_sc_hd__inv_1
-xhmute  s_mute 0 0 vdrv vdrv mute sky130_fd_sc_hd__inv_2
+xhben   0    0 0 vdrv vdrv ben  sky130_fd_sc_hd__inv_1
+xhren   0    0 0 vdrv vdrv ren  sky130_fd_sc_hd__inv_1
+xhmute  vdrv 0 0 vdrv vdrv mute sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
 * DAC and line driver input
@@ -98,7 +88,7 @@ save clk pd outp outn vdd#branch xdac.xcore.ck17 xdac.xcore.ckb17
 + xdac.dpa11 xdac.dna11 xdac.dpb11 xdac.dnb11
 + xdac.xcore.aa11 xdac.xcore.xsa11.c xdac.xcore.xsa11.s
 + xdac.xcore.ab11 xdac.xcore.xsb11.c xdac.xcore.xsb11.s
-tran 0.5n 945n
+tran 0.5n 705n
 
 let ck = v(xdac.xcore.ck17)
 let ckb = v(xdac.xcore.ckb17)
@@ -111,13 +101,13 @@ wrdata sine.txt v(clk) ck v(outp) v(outn) i(vdd) ckb dpa dna dpb dnb
 * headroom through the resampling crossings, over the record
 let casa = v(xdac.xcore.xsa11.c) - v(xdac.xcore.aa11)
 let casb = v(xdac.xcore.xsb11.c) - v(xdac.xcore.ab11)
-meas tran c_min_a   min v(xdac.xcore.xsa11.c) from=295n to=935n
-meas tran c_min_b   min v(xdac.xcore.xsb11.c) from=295n to=935n
-meas tran s_min_a   min v(xdac.xcore.xsa11.s) from=295n to=935n
-meas tran s_min_b   min v(xdac.xcore.xsb11.s) from=295n to=935n
-meas tran a_min_a   min v(xdac.xcore.aa11)    from=295n to=935n
-meas tran cas_min_a min casa from=295n to=935n
-meas tran cas_min_b min casb from=295n to=935n
+meas tran c_min_a   min v(xdac.xcore.xsa11.c) from=55n to=695n
+meas tran c_min_b   min v(xdac.xcore.xsb11.c) from=55n to=695n
+meas tran s_min_a   min v(xdac.xcore.xsa11.s) from=55n to=695n
+meas tran s_min_b   min v(xdac.xcore.xsb11.s) from=55n to=695n
+meas tran a_min_a   min v(xdac.xcore.aa11)    from=55n to=695n
+meas tran cas_min_a min casa from=55n to=695n
+meas tran cas_min_b min casb from=55n to=695n
 let c_min_mv       = 1000 * min(c_min_a, c_min_b)
 let s_min_mv       = 1000 * min(s_min_a, s_min_b)
 let unit_vds_min_mv = 1000 * a_min_a

@@ -20,7 +20,10 @@ iref   viref  iref  20u
 * Host word and PD
 * ------------------------------------------------------------------------------
 * The host holds code 255 throughout. PD is high from the start, so the
-* sequencer and the clock gating latches begin cleared, and falls at 300 ns.
+* sequencer and the clock gating latches begin cleared, and falls at 150 ns.
+* A short power-down at 420 ns follows the full wake, and PD is asserted
+* again 50 ns into the next wake, so the last release starts from a partly
+* discharged array.
 
 * Each bridge gives the complement, and a kit inverter drives the pin.
 
@@ -86,16 +89,21 @@ xcn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
+* ngspice cuts trtol to 1 for the XSPICE devices, which doubles the run.
+* xtrtol=7 restores the default. At tt it moved the wake time and the VBN
+* settling by less than 3 ps.
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save clk pd outp outn vdd#branch xdac.vbn xdac.vcas
-tran 0.5n 650n
+save clk pd outp outn vdd#branch xdac.vbn xdac.vcas xdac.xcore.ck17
+tran 0.5n 800n
 let vbn = v(xdac.vbn)
 let vcas = v(xdac.vcas)
-wrdata wake.txt v(pd) v(clk) v(outp) v(outn) i(vdd) vbn vcas
+let ck = v(xdac.xcore.ck17)
+wrdata wake.txt v(pd) v(clk) v(outp) v(outn) i(vdd) vbn vcas ck
 .endc
 
 .end

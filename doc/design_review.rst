@@ -11,7 +11,8 @@ Kitrel design review
 
 Reviewers who had no part in the plan worked concrete cases through it and
 reported the faults below, each with its failing case. Cases R1 to R3 come from
-a second reading of the plan. The last column names the bench or test that
+a second reading of the plan, and R4 to R12 from a reading of the first whole
+circuit's netlists and waveforms with the changed plan. The last column names the bench or test that
 covers each case. Where that bench has not run at every corner yet, the row in
 ``signoff/pending`` says so.
 
@@ -31,8 +32,9 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - serious
      - Latch clocks pass through a copy of the tree path (splitter, five
        stages with a second-branch gate load each) and a delay.
-     - ``benches/sine.sp`` prints ``hold_ns`` and ``setup_ns`` of cell 11 of
-       both sub-DACs (``kitrel/post.py``)
+     - ``benches/sine.sp`` (cell 11) and ``benches/blocks/switching.sp``
+       (cells 0 and 18), both sub-DACs, rows ``hold`` and ``switch_hold`` at
+       every corner
    * - D2
      - The INL bench runs operating points, so a capacitance-only extraction
        gives the schematic's INL and a source-rail drop is never seen.
@@ -44,8 +46,9 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - A line boost fed from a copy biased by the line itself adds no
        conductance, and wake-up reaches 905 to 1024 ns.
      - serious
-     - The VBN line is driven by a diode 13 times the reference, fed by 13
-       copies mirrored from the separate reference node.
+     - The VBN line is driven by a diode 15 times the reference, fed by 15
+       copies mirrored from the separate reference node (13 gave 20.5 ns
+       at the crossed corners with slow nfets at 85 C).
      - ``benches/blocks/bias.sp``, rows ``bias_tau`` and
        ``bias_vbn_settle``, and the planted fault
        ``tests/faults/line_drive_one_copy.patch``
@@ -67,9 +70,9 @@ covers each case. Where that bench has not run at every corner yet, the row in
    * - D6
      - CI at the plan's per-run limits needs 229 to 259 CPU minutes.
      - serious
-     - The sine bench carries the wake-up and the record in one run, INL is
-       one .dc sweep a sub-DAC, and the planted circuit fault aims at the
-       bias bench, which runs in seconds.
+     - The sine bench starts awake (the wake bench carries the sequencer),
+       INL is one .dc sweep a sub-DAC, and the planted circuit fault aims at
+       the bias bench, which runs in seconds.
      - Wall time printed at the end of ``.ci/run``
    * - D7
      - ss_cold: node s sits near 0.86 V, the spare is 0.1 to 0.15 V, and a
@@ -100,9 +103,11 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - A bench that starts with REN already high never shows that the
        resampling clock starts after a real wake-up.
      - serious
-     - The sine bench starts in power-down with the sequencer in d_cosim,
-       and the REN gate's latch is clocked by the ungated clock.
-     - ``benches/sine.sp``, row ``resampling_runs``
+     - The wake bench runs the sequencer in d_cosim from power-down and
+       counts the rising edges of a leaf clock after the last wake. The REN
+       gate's latch is clocked by the ungated clock. The sine bench then
+       starts awake.
+     - ``benches/wake.sp``, row ``resampling_runs`` at every corner
    * - R2
      - A one-word lag of sub-DAC B is a linear filter, so every row passes
        while the output is not NRZ.
@@ -112,10 +117,95 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - ``benches/sine.sp`` prints ``nrz_error_lsb`` and ``half_gain_ratio``
    * - R3
      - The host has no stated data window, and the capture comes 0.5 to
-       1 ns after the pin's falling edge.
+       more than 1 ns after the pin's falling edge (1.0 to 1.3 ns at
+       ss_cold, right on the old 1 ns hold).
      - serious
      - The host launches on the rising edge, and T and B must be valid from
-       1 ns before to 1 ns after the falling edge. The sine bench drives the
-       complement outside that window.
-     - ``benches/sine.sp`` with ``build/stimulus/sine.vec``. Open at ss_cold,
-       where the capture comes later than the 1 ns hold (signoff/pending)
+       1 ns before to 2 ns after the falling edge, which any host flop with a
+       clock-to-output of 1.5 ns or less meets. The sine bench drives the
+       complement outside that window. The window bench finds the required
+       setup and hold at the pins.
+     - ``benches/blocks/window.sp``, rows ``window_setup`` and
+       ``window_hold`` at every corner, and ``benches/sine.sp`` at every
+       corner with ``build/stimulus/sine.pwl``
+   * - R4
+     - Every wake-up plays one period of code 0 at unmute, because MUTE
+       clears the data flip-flops.
+     - serious
+     - The flip-flops clear only while BEN is low and their clocks are
+       stopped. MUTE only selects the mute code at the drivers.
+     - ``benches/wake.sp``, row ``wake_excursion`` at every corner
+   * - R5
+     - The settle count, not the circuit, sets the wake time, and the stretch
+       200 ns misses by 2.5 ns.
+     - minor
+     - SETTLE is 28, from the VBN line's worst settling over the corners
+       and crossed corners (within 0.6 mV at most 147.5 ns after release)
+       plus at least 17.5 ns, so the wake is about 178 ns at every corner.
+       The circuit itself allows about 150 ns. The line capacitor's bottom
+       plate is raised with BEN at power-down, so a short power-down no
+       longer leaves the line 78 mV low. The wake bench adds a short
+       power-down and a power-down 50 ns into a wake.
+     - ``benches/wake.sp`` (``wake_first_ns``, ``wake_last_ns``,
+       ``vbn_settle_ns``), row ``wake_vbn_settle`` (at most 160 ns) at every
+       corner, and ``make crossed``
+   * - R6
+     - CI takes 76 min, each whole-DAC transient about 70 CPU minutes, and
+       ngspice cuts trtol to 1 when XSPICE devices are present.
+     - serious
+     - The sine bench starts awake and drives its pins from PWL sources, so
+       no XSPICE device is present. The wake bench keeps the sequencer and
+       sets ``xtrtol=7``, shown at tt to move its figures by 3 ps. The INL
+       sweep continues from code to code (1.7 CPU minutes a sample).
+     - Wall time printed at the end of ``.ci/run`` and each bench's
+       ``minutes``
+   * - R7
+     - ff_hot: the data pair moves 0.308 ns after its pass device closes,
+       while setup is 1.73 ns.
+     - minor
+     - The latch clock delay is set so that the data edge sits near the
+       middle of the dump half at every corner.
+     - ``benches/sine.sp`` (cell 11) and ``benches/blocks/switching.sp``
+       (cells 0 and 18 of both sub-DACs), rows ``hold``, ``setup``,
+       ``switch_hold`` and ``switch_setup``
+   * - R8
+     - ``nrz_error_lsb`` (6.07 LSB at tt) mixes the placement of the
+       windows with the circuit's own half-period error.
+     - minor
+     - The half-period windows are moved by one common delay, searched up to
+       0.5 ns, and the error is read at the best delay. At tt that gives
+       2.03 LSB at 0.18 ns (5.99 LSB at the edges). Applied to the same tt
+       record, a one-word lag of B or swapped halves read 97.9 LSB, ten times
+       the limit of the row.
+     - ``benches/sine.sp``, row ``nrz`` (at most 10 LSB) at every corner
+   * - R9
+     - The extracted core is probed by schematic names, and under a layout
+       fault only nets labelled in the top cell can be probed.
+     - minor
+     - Every probed net gets a label in the drawn core.
+     - Comes with the drawn core, which is not finished (signoff/pending)
+   * - R10
+     - All 38 drain nets cross the array's centre to reach the switching
+       row, with jogs of up to about 133 um.
+     - serious
+     - A routing channel with one track per drain net, and A(k) and B(k) in
+       neighbouring column pairs. The array script draws the columns and a
+       first channel of join strips (``make array``: extracted drain
+       wiring 21 to 77 fF a net).
+     - ``make array`` (DRC and LVS of the unit array). The switching row,
+       the rest of the channel and the extracted sine come with the drawn
+       core (signoff/pending)
+   * - R11
+     - A source mesh fed from left and right leaves an even bow across the
+       array.
+     - minor
+     - The source mesh is fed from the top and bottom edges (16 uV at the
+       centre from the array script's strap widths).
+     - The resistive extraction of the drawn core (signoff/pending)
+   * - R12
+     - The dummy gate loads of the lighter switching cells have source and
+       drain on VSS, so leaf 6 switches 18 to 28 ps after a 16-unit leaf.
+     - minor
+     - The dummies sit at the real devices' source level.
+     - ``benches/blocks/switching.sp``, row ``switch_skew`` (at most 5 ps)
+       at every corner

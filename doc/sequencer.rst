@@ -20,7 +20,12 @@ bias. A counter then counts SETTLE cycles before REN starts the resampling clock
 further cycles before MUTE is released. Every output is registered and changes only on a rising
 edge of SCLK, apart from the assertion of PD.
 
-SETTLE (default 32) and UNMUTE (default 4) must be at least 1, and elaboration stops otherwise.
+SETTLE (default 28) and UNMUTE (default 4) must be at least 1, and elaboration stops otherwise.
+SETTLE is set by the VBN line. Over the corners and crossed corners the line came within 0.6 mV
+(1 LSB of a full-scale current) at most 147.5 ns after release, at fs, 1.71 V and -40 C after
+a power-down entered in the middle of a wake. MUTE falls on edge 35, 165 to 175 ns after
+release, which leaves at least 17.5 ns of margin over the line, so the first unmuted period
+never carries more current than the host code asks for.
 ``make rtl`` reads the sequencer in Yosys and fails if any latch is inferred.
 
 2 Ports
@@ -55,15 +60,15 @@ which falls late in a high phase and gives a 0.3 ns runt pulse.
 Event                           SCLK edge                 At 200 MHz (ns) Bench (ns)
 =============================== ========================= =============== ==========
 BEN rises                       3                         5 to 15         7.9
-REN rises                       35 (3 + SETTLE)           165 to 175      167.9
-MUTE falls                      39 (3 + SETTLE + UNMUTE)  185 to 195      187.9
+REN rises                       31 (3 + SETTLE)           145 to 155      147.9
+MUTE falls                      35 (3 + SETTLE + UNMUTE)  165 to 175      167.9
 Outputs in power-down state     none, from PD assertion   0               0.075
 =============================== ========================= =============== ==========
 
 The bench times include its bridge delays (10 ps in, 10 ps in d_cosim, 100 ps output edges).
 It also asserts PD during the settle count, where BEN falls within 0.075 ns and REN and MUTE stay
 in their power-down states, and it checks that the next release counts the full settle time again
-(REN 172.1 ns after a release in a low phase).
+(REN 152.1 ns after a release in a low phase).
 
 4 Co-simulation
 ---------------
@@ -84,4 +89,7 @@ and that doubles every count.
 
 Note that the d_cosim outputs are 0 until PD has reached the model through the bridges. MUTE is
 therefore low at the operating point of a deck that starts in power-down, and in the bench it
-rises 61 ps into the transient. MUTE clears the data flip-flops within that first nanosecond.
+rises 61 ps into the transient. BEN is low from the operating point on, and a low BEN clears the
+data flip-flops while their clocks are stopped. MUTE only selects the mute code at the
+drivers, so the flip-flops keep capturing host words through the settle count and the first
+unmuted period plays the host code.

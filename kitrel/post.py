@@ -15,7 +15,7 @@ from kitrel.readout import (clock_windows, crossings, half_averages, period_aver
                             read_table, window_average)
 from kitrel.spectrum import sfdr
 from kitrel.stimulus import Vectors
-from kitrel.wake import settled_value, wake_time
+from kitrel.wake import excursion, settled_value, wake_time
 
 SINE_COLUMNS = ("time", "v(clk)", "v(ck)", "v(outp)", "v(outn)", "i(vdd)")
 WAKE_COLUMNS = ("time", "v(pd)", "v(clk)", "v(outp)", "v(outn)", "i(vdd)")
@@ -24,7 +24,16 @@ INL_COLUMNS  = ("v(code)", "v(outp)", "v(outn)")
 # A word's A half starts at the first leaf CK rise a quarter period after its
 # capturing CLK fall, which skips the rise that ends the previous word.
 WINDOW_DELAY = 1.25e-9
+NRZ_DELAY_MAX  = 0.5e-9
+NRZ_DELAY_STEP = 0.01e-9
 IDLE_SPAN    = 100e-9
+
+# At the cold corners the power-down current is a few nA, under the tens of nA
+# of integration noise in i(vdd), so the bench reads it as at most 0.1 uA.
+IDLE_FLOOR   = 0.1e-6
+PD_LAG       = 2e-9
+CK_PERIODS   = 8
+VBN_BAND     = 0.6e-3
 VDD_DEFAULT  = 1.8
 FULL_SCALE   = 255
 
@@ -64,14 +73,18 @@ def differential(table):
     return table["v(outn)"] - table["v(outp)"]
 
 
-def mean_supply_current(table, start, end):
-    """Mean current drawn from VDD, positive when the DAC draws it."""
+def mean_supply_current(table, start, end, floor=0.0):
+    """Mean current drawn from VDD, positive when the DAC draws it.
+
+    Below floor the transient cannot resolve the current, so floor is
+    returned as its upper bound. A reading below -floor is a sign error.
+    """
     current = -window_average(table["time"], table["i(vdd)"], [start], [end])[0]
-    if not current > 0:
+    if not current > -floor or (floor == 0.0 and current == 0.0):
         raise MeasurementError(
             f"mean supply current {current:.4g} A over [{start:.4g}, {end:.4g}] s is "
             "not drawn from VDD (check the sign of i(vdd))")
-    return current
+    return max(current, floor)
 
 
 # ------------------------------------------------------------------------------
@@ -102,6 +115,29 @@ def nrz_check(codes, first, second):
     gain, offset = line_fit(both_codes, both)
     residual = both - (gain * both_codes + offset)
     return float(np.max(np.abs(residual)) / abs(gain)), second_gain / first_gain
+
+
+def nrz_split(time, vd, starts, middles, ends, codes):
+    """Half-period error with its windows at the edges and at their best delay.
+
+    The output follows each resampling edge after its own settling. Shifting
+    every window by one common delay takes out what the window placement
+    explains, and what remains is the circuit's own error. The delay is
+    searched only up to NRZ_DELAY_MAX, a fifth of a half period, so a word
+    played in the wrong half is never fitted away.
+    """
+    results = []
+    for delay in np.arange(0.0, NRZ_DELAY_MAX + NRZ_DELAY_STEP / 2, NRZ_DELAY_STEP):
+        first, second = half_averages(time, vd, starts + delay, middles + delay, ends + delay)
+        error, ratio = nrz_check(codes, first, second)
+        results.append((error, delay, ratio))
+    best = min(results)
+    return {
+        "nrz_error_lsb":        best[0],
+        "nrz_window_delay_ns":  best[1] * 1e9,
+        "half_gain_ratio":      best[2],
+        "nrz_error_at_edge_lsb": results[0][0],
+    }
 
 
 # ------------------------------------------------------------------------------
@@ -143,14 +179,14 @@ def measure_sine(rundir, vector=None):
     # Period and half-period averages
     vd = differential(table)
     samples = window_average(time, vd, starts, ends)
-    first, second = half_averages(time, vd, starts, middles, ends)
     codes = vectors.codes_at(falls)
 
     sfdr_dbc, _ = sfdr(samples, length, cycles)
     gain, _ = line_fit(codes, samples)
     if gain < 0:
         raise MeasurementError("vd falls as the code rises (OUTP and OUTN swapped)")
-    nrz_error, gain_ratio = nrz_check(codes, first, second)
+    if ends[-1] + NRZ_DELAY_MAX > time[-1]:
+        raise MeasurementError("record ends before the last half-period window")
 
     # Count over whole periods offset by a quarter, so no edge sits on a limit
     span = (starts[0] - period / 4, starts[0] + (length - 0.25) * period)
@@ -161,11 +197,10 @@ def measure_sine(rundir, vector=None):
         "sfdr_dbc":              sfdr_dbc,
         "power_mw":              vdd * current * 1e3,
         "ck_toggles_per_period": toggles,
-        "nrz_error_lsb":         nrz_error,
-        "half_gain_ratio":       gain_ratio,
         "lsb_mv":                gain * 1e3,
         "fullscale_mv":          FULL_SCALE * gain * 1e3,
     }
+    figures.update(nrz_split(time, vd, starts, middles, ends, codes))
 
     # Data edges against the resampling edges, one cell of each sub-DAC
     if all(name in table for name in ("dpa", "dna", "dpb", "dnb")):
@@ -215,6 +250,17 @@ def switching_margins(time, ck, positive, negative, vdd, span, close):
 # Wake bench
 # ------------------------------------------------------------------------------
 
+def matched_edges(measured, stated, kind):
+    """Measured PD edges, one just after each edge of the vector file."""
+    if measured.size != stated.size:
+        raise MeasurementError(
+            f"{measured.size} PD {kind}s in the record, {stated.size} in the vector file")
+    lag = measured - stated
+    if np.any(lag < 0) or np.any(lag > PD_LAG):
+        raise MeasurementError(f"a PD {kind} in the record is not the vector file's")
+    return measured
+
+
 def measure_wake(rundir, vector=None):
     table = read_table(Path(rundir) / "wake.txt", WAKE_COLUMNS)
     vectors = read_vectors(vector_path("wake", vector), "wake")
@@ -222,39 +268,76 @@ def measure_wake(rundir, vector=None):
     time = table["time"]
     level = vdd / 2
 
-    releases = crossings(time, table["v(pd)"], level, "fall")
-    if releases.size != 1:
-        raise MeasurementError(f"{releases.size} PD releases in the record, one expected")
-    release = float(releases[0])
-    if release - IDLE_SPAN < time[0]:
+    releases = matched_edges(crossings(time, table["v(pd)"], level, "fall"),
+                             vectors.pd_edges(0), "release")
+    asserts = matched_edges(crossings(time, table["v(pd)"], level, "rise"),
+                            vectors.pd_edges(1), "assertion")
+    if releases.size == 0:
+        raise MeasurementError("no PD release in the record")
+    first, last = releases[0], releases[-1]
+    if first - IDLE_SPAN < time[0]:
         raise MeasurementError(
             f"record starts less than {IDLE_SPAN * 1e9:.0f} ns before the PD release")
-    idle = mean_supply_current(table, release - IDLE_SPAN, release)
+    idle = mean_supply_current(table, first - IDLE_SPAN, first, IDLE_FLOOR)
 
     edges = crossings(time, table["v(clk)"], level, "rise")
     samples = period_averages(time, differential(table), edges)
-    ends = edges[1:]
+    starts, ends = edges[:-1], edges[1:]
 
-    codes = vectors.codes_at(edges[edges > release])
+    codes = vectors.codes_at(edges[edges > first])
     if codes.size == 0 or np.any(codes != codes[0]):
         raise MeasurementError("host code is not static after the PD release")
-    steps = 2 * int(codes[0]) - FULL_SCALE
+    host = int(codes[0])
+    steps = 2 * host - FULL_SCALE
     if abs(steps) < 64:
-        raise MeasurementError(f"code {codes[0]} is too near mid-scale to give the LSB")
+        raise MeasurementError(f"code {host} is too near mid-scale to give the LSB")
 
     settled = settled_value(samples)
     if settled * steps <= 0:
         raise MeasurementError(
-            f"settled vd {settled:.4g} V has the wrong sign for code {codes[0]}")
+            f"settled vd {settled:.4g} V has the wrong sign for code {host}")
     lsb = 2 * settled / steps
-    wake, _ = wake_time(ends, samples, release, lsb)
 
-    return {
-        "ipd_ua":     idle * 1e6,
-        "wake_ns":    wake * 1e9,
-        "settled_mv": settled * 1e3,
-        "lsb_mv":     lsb * 1e3,
-    }
+    # Wake from the long power-down, then after the interrupted wake
+    figures = {"ipd_ua": idle * 1e6}
+    names = {"first": first, "last": last} if last > first else {"first": first}
+    windows = {}
+    for name, release in names.items():
+        later = asserts[asserts > release]
+        stop = later[0] if later.size else np.inf
+        windows[name] = (starts >= release) & (ends <= stop)
+        wake, _ = wake_time(ends[windows[name]], samples[windows[name]], release, lsb, settled)
+        figures[f"wake_{name}_ns"] = wake * 1e9
+    figures["wake_ns"] = max(value for key, value in figures.items() if key.startswith("wake_"))
+
+    # No period after release may leave the range of mute and host codes
+    mute = vectors.integer("mute_code")
+    figures["excursion_lsb"] = excursion(samples[starts >= first], lsb, mute, host)
+
+    # VBN period averages within 0.6 mV, 1 LSB of a full-scale current
+    if "vbn" in table:
+        line = period_averages(time, table["vbn"], edges)
+        for name, release in names.items():
+            inside = windows[name]
+            settle, _ = wake_time(ends[inside], line[inside], release, VBN_BAND)
+            figures[f"vbn_settle_{name}_ns"] = settle * 1e9
+        figures["vbn_settle_ns"] = max(figures[f"vbn_settle_{name}_ns"] for name in names)
+
+    # Resampling clock at a leaf after the last wake, one rising edge a period
+    if "ck" in table:
+        span = (last + figures["wake_last_ns" if "last" in names else "wake_first_ns"] * 1e-9,
+                ends[-1])
+        periods = np.count_nonzero((starts >= span[0]) & (ends <= span[1]))
+        if periods < CK_PERIODS:
+            raise MeasurementError(
+                f"{periods} periods after the last wake, {CK_PERIODS} needed to count CK edges")
+        rises = crossings(time, table["ck"], level, "rise")
+        counted = (rises >= starts[starts >= span[0]][0]) & (rises < ends[-1])
+        figures["ck_toggles_per_period"] = np.count_nonzero(counted) / periods
+
+    figures["settled_mv"] = settled * 1e3
+    figures["lsb_mv"] = lsb * 1e3
+    return figures
 
 
 # ------------------------------------------------------------------------------

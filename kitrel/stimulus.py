@@ -18,7 +18,8 @@ from kitrel import MeasurementError
 PERIOD          = 5.0e-9
 CLK_FIRST_RISE  = 2.5e-9
 SETUP           = 1.0e-9
-HOLD            = 1.0e-9
+HOLD            = 2.0e-9
+EDGE            = 100e-12
 
 SAMPLES         = 128
 CYCLES          = 15
@@ -26,11 +27,13 @@ LEAD_IN         = 10
 TRAIL           = 2
 PHASE           = 0.0
 
-SINE_PD_RELEASE = 20e-9
-SINE_WAKE       = 220e-9
-WAKE_PD_RELEASE = 300e-9
 WAKE_CODE       = 255
 MID_CODE        = 128
+
+# Long power-down, full wake, a short power-down, then power-down again 50 ns
+# into the next wake
+WAKE_PD_EDGES   = (150e-9, 420e-9, 450e-9, 500e-9, 520e-9)
+WAKE_STOP       = 800e-9
 
 THERMOMETER     = 15
 BINARY          = 4
@@ -146,37 +149,77 @@ def _timing_header(kind, setup, hold, pd_release):
 
 
 def write_sine(path, setup=SETUP, hold=HOLD, phase=PHASE):
-    """Power-down, wake-up at mid-scale, lead-in, then the coherent record."""
-    first = first_cycle_after(SINE_PD_RELEASE + SINE_WAKE)
+    """Awake from the start: lead-in, then the coherent record.
+
+    The wake bench shows that the resampling clock starts after a real
+    wake-up, so this bench starts with BEN and REN high and MUTE low.
+    """
+    first = 0
     record_cycle = first + LEAD_IN
     codes = sine_codes(phase=phase, first=-LEAD_IN, count=LEAD_IN + SAMPLES + TRAIL)
 
-    header = _timing_header("sine", setup, hold, SINE_PD_RELEASE)
+    header = _timing_header("sine", setup, hold, 0.0)
     header.update({
-        "wake":         f"{SINE_WAKE:.6e}",
-        "static_code":  f"{MID_CODE}",
         "lead_in":      f"{LEAD_IN}",
         "record_start": f"{capture_edge(record_cycle):.6e}",
-        "tran_stop":    f"{capture_edge(record_cycle + SAMPLES + 2):.6e}",
+        "tran_stop":    f"{capture_edge(record_cycle + SAMPLES + TRAIL):.6e}",
         "samples":      f"{SAMPLES}",
         "cycles":       f"{CYCLES}",
         "phase":        f"{phase:.6e}",
         "trail":        f"{TRAIL}",
     })
 
-    mid = word_bits(MID_CODE)
-    events = [(0.0, mid + [1]), (SINE_PD_RELEASE, mid + [0])]
+    events = [(0.0, word_bits(codes[0]) + [0])]
     events += word_events(codes, first, setup, hold)
+    if events[1][0] <= 0.0:
+        events = events[1:]
     write_vectors(path, header, events)
     return Vectors.read(path)
 
 
-def write_wake(path, code=WAKE_CODE, pd_release=WAKE_PD_RELEASE):
-    """Static code throughout, PD asserted until the release."""
-    header = _timing_header("wake", SETUP, HOLD, pd_release)
+def write_pwl(vectors, path, edge=EDGE):
+    """PWL sources for the inputs of the bench's pin inverters.
+
+    Each source carries the complement of its pin, with edges of the given
+    length starting at the vector times, as a d_source and dac_bridge would.
+    No XSPICE device is used, because ngspice cuts trtol to 1 whenever one is
+    present.
+    """
+    if not 0 < edge < PERIOD / 10:
+        raise MeasurementError(f"edge {edge:g} s outside (0, {PERIOD / 10:g}) s")
+    if np.any(np.diff(vectors.times) <= edge):
+        raise MeasurementError("vector events closer than one edge")
+    lines = [f"* PWL host pins made from {Path(vectors.path).name} by kitrel.stimulus"]
+    for column, name in enumerate(COLUMNS):
+        bits = vectors.states[:, column]
+        points = [(0.0, 1 - bits[0])]
+        for index in np.flatnonzero(np.diff(bits) != 0) + 1:
+            time = vectors.times[index]
+            points += [(time, 1 - bits[index - 1]), (time + edge, 1 - bits[index])]
+        pairs = [f"{time:.6e} {{{level}*vdd}}" for time, level in points]
+        lines.append(f"vs_{name.lower()} s_{name.lower()} 0 pwl(")
+        lines += ["+ " + " ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+        lines.append("+ )")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_wake(path, code=WAKE_CODE, pd_edges=WAKE_PD_EDGES, stop=WAKE_STOP):
+    """Static code throughout. PD starts asserted and toggles at each edge."""
+    if not pd_edges or any(later <= earlier for earlier, later in zip(pd_edges, pd_edges[1:])):
+        raise MeasurementError("PD edges must be given in increasing time order")
+    if len(pd_edges) % 2 == 0:
+        raise MeasurementError("PD must end released, so the edges must be odd in number")
+    if not pd_edges[-1] < stop:
+        raise MeasurementError("the record must end after the last PD release")
+
+    header = _timing_header("wake", SETUP, HOLD, pd_edges[0])
     header["static_code"] = f"{code}"
+    header["mute_code"] = f"{MID_CODE}"
+    header["tran_stop"] = f"{stop:.6e}"
     bits = word_bits(code)
-    write_vectors(path, header, [(0.0, bits + [1]), (pd_release, bits + [0])])
+    events = [(0.0, bits + [1])]
+    events += [(edge, bits + [index % 2]) for index, edge in enumerate(pd_edges)]
+    write_vectors(path, header, events)
     return Vectors.read(path)
 
 
@@ -257,6 +300,12 @@ class Vectors:
     def pd_at(self, time):
         return int(self.row_at(time)[-1])
 
+    def pd_edges(self, state):
+        """Times at which PD changes to the given state."""
+        pd = self.states[:, -1]
+        changes = np.flatnonzero(np.diff(pd) != 0) + 1
+        return self.times[changes[pd[changes] == state]]
+
     def codes_at(self, times):
         return np.array([self.code_at(time) for time in np.atleast_1d(times)], dtype=int)
 
@@ -277,8 +326,9 @@ def main(argv=None):
 
     try:
         if arguments.kind == "sine":
-            write_sine(arguments.output, setup=arguments.setup_ns * 1e-9,
-                       hold=arguments.hold_ns * 1e-9, phase=arguments.phase)
+            vectors = write_sine(arguments.output, setup=arguments.setup_ns * 1e-9,
+                                 hold=arguments.hold_ns * 1e-9, phase=arguments.phase)
+            write_pwl(vectors, Path(arguments.output).with_suffix(".pwl"))
         else:
             write_wake(arguments.output, code=arguments.code)
     except MeasurementError as error:

@@ -5,7 +5,7 @@
 `timescale 1ps / 1ps
 
 module kitrel_sequencer #(
-    parameter int SETTLE = 32,
+    parameter int SETTLE = 28,
     parameter int UNMUTE = 4
 ) (
     input  logic clk,

@@ -11,44 +11,46 @@ xbias  IREF BEN vbn vcas VDD VSS kitrel_bias
 
 * data latches
 * Cell k takes T[k-4] or B[k]. The mute value is mid-scale (code 128): cells 4 to 11 high.
-xla18 T14 ckla MUTE VSS qa18 dpa18 dna18 VDD VSS kitrel_latch
-xla17 T13 ckla MUTE VSS qa17 dpa17 dna17 VDD VSS kitrel_latch
-xla16 T12 ckla MUTE VSS qa16 dpa16 dna16 VDD VSS kitrel_latch
-xla15 T11 ckla MUTE VSS qa15 dpa15 dna15 VDD VSS kitrel_latch
-xla14 T10 ckla MUTE VSS qa14 dpa14 dna14 VDD VSS kitrel_latch
-xla13 T9  ckla MUTE VSS qa13 dpa13 dna13 VDD VSS kitrel_latch
-xla12 T8  ckla MUTE VSS qa12 dpa12 dna12 VDD VSS kitrel_latch
-xla11 T7  ckla MUTE VDD qa11 dpa11 dna11 VDD VSS kitrel_latch
-xla10 T6  ckla MUTE VDD qa10 dpa10 dna10 VDD VSS kitrel_latch
-xla9  T5  ckla MUTE VDD qa9  dpa9  dna9  VDD VSS kitrel_latch
-xla8  T4  ckla MUTE VDD qa8  dpa8  dna8  VDD VSS kitrel_latch
-xla7  T3  ckla MUTE VDD qa7  dpa7  dna7  VDD VSS kitrel_latch
-xla6  T2  ckla MUTE VDD qa6  dpa6  dna6  VDD VSS kitrel_latch
-xla5  T1  ckla MUTE VDD qa5  dpa5  dna5  VDD VSS kitrel_latch
-xla4  T0  ckla MUTE VDD qa4  dpa4  dna4  VDD VSS kitrel_latch
-xla3  B3  ckla MUTE VSS qa3  dpa3  dna3  VDD VSS kitrel_latch
-xla2  B2  ckla MUTE VSS qa2  dpa2  dna2  VDD VSS kitrel_latch
-xla1  B1  ckla MUTE VSS qa1  dpa1  dna1  VDD VSS kitrel_latch
-xla0  B0  ckla MUTE VSS qa0  dpa0  dna0  VDD VSS kitrel_latch
-xlb18 qa18 cklb MUTE VSS qb18 dpb18 dnb18 VDD VSS kitrel_latch
-xlb17 qa17 cklb MUTE VSS qb17 dpb17 dnb17 VDD VSS kitrel_latch
-xlb16 qa16 cklb MUTE VSS qb16 dpb16 dnb16 VDD VSS kitrel_latch
-xlb15 qa15 cklb MUTE VSS qb15 dpb15 dnb15 VDD VSS kitrel_latch
-xlb14 qa14 cklb MUTE VSS qb14 dpb14 dnb14 VDD VSS kitrel_latch
-xlb13 qa13 cklb MUTE VSS qb13 dpb13 dnb13 VDD VSS kitrel_latch
-xlb12 qa12 cklb MUTE VSS qb12 dpb12 dnb12 VDD VSS kitrel_latch
-xlb11 qa11 cklb MUTE VDD qb11 dpb11 dnb11 VDD VSS kitrel_latch
-xlb10 qa10 cklb MUTE VDD qb10 dpb10 dnb10 VDD VSS kitrel_latch
-xlb9  qa9  cklb MUTE VDD qb9  dpb9  dnb9  VDD VSS kitrel_latch
-xlb8  qa8  cklb MUTE VDD qb8  dpb8  dnb8  VDD VSS kitrel_latch
-xlb7  qa7  cklb MUTE VDD qb7  dpb7  dnb7  VDD VSS kitrel_latch
-xlb6  qa6  cklb MUTE VDD qb6  dpb6  dnb6  VDD VSS kitrel_latch
-xlb5  qa5  cklb MUTE VDD qb5  dpb5  dnb5  VDD VSS kitrel_latch
-xlb4  qa4  cklb MUTE VDD qb4  dpb4  dnb4  VDD VSS kitrel_latch
-xlb3  qa3  cklb MUTE VSS qb3  dpb3  dnb3  VDD VSS kitrel_latch
-xlb2  qa2  cklb MUTE VSS qb2  dpb2  dnb2  VDD VSS kitrel_latch
-xlb1  qa1  cklb MUTE VSS qb1  dpb1  dnb1  VDD VSS kitrel_latch
-xlb0  qa0  cklb MUTE VSS qb0  dpb0  dnb0  VDD VSS kitrel_latch
+* The flip-flops clear only while BEN is low and their clocks are stopped, so
+* they keep capturing through the mute and unmute plays the host word.
+xla18 T14 ckla MUTE BEN VSS qa18 dpa18 dna18 VDD VSS kitrel_latch
+xla17 T13 ckla MUTE BEN VSS qa17 dpa17 dna17 VDD VSS kitrel_latch
+xla16 T12 ckla MUTE BEN VSS qa16 dpa16 dna16 VDD VSS kitrel_latch
+xla15 T11 ckla MUTE BEN VSS qa15 dpa15 dna15 VDD VSS kitrel_latch
+xla14 T10 ckla MUTE BEN VSS qa14 dpa14 dna14 VDD VSS kitrel_latch
+xla13 T9  ckla MUTE BEN VSS qa13 dpa13 dna13 VDD VSS kitrel_latch
+xla12 T8  ckla MUTE BEN VSS qa12 dpa12 dna12 VDD VSS kitrel_latch
+xla11 T7  ckla MUTE BEN VDD qa11 dpa11 dna11 VDD VSS kitrel_latch
+xla10 T6  ckla MUTE BEN VDD qa10 dpa10 dna10 VDD VSS kitrel_latch
+xla9  T5  ckla MUTE BEN VDD qa9  dpa9  dna9  VDD VSS kitrel_latch
+xla8  T4  ckla MUTE BEN VDD qa8  dpa8  dna8  VDD VSS kitrel_latch
+xla7  T3  ckla MUTE BEN VDD qa7  dpa7  dna7  VDD VSS kitrel_latch
+xla6  T2  ckla MUTE BEN VDD qa6  dpa6  dna6  VDD VSS kitrel_latch
+xla5  T1  ckla MUTE BEN VDD qa5  dpa5  dna5  VDD VSS kitrel_latch
+xla4  T0  ckla MUTE BEN VDD qa4  dpa4  dna4  VDD VSS kitrel_latch
+xla3  B3  ckla MUTE BEN VSS qa3  dpa3  dna3  VDD VSS kitrel_latch
+xla2  B2  ckla MUTE BEN VSS qa2  dpa2  dna2  VDD VSS kitrel_latch
+xla1  B1  ckla MUTE BEN VSS qa1  dpa1  dna1  VDD VSS kitrel_latch
+xla0  B0  ckla MUTE BEN VSS qa0  dpa0  dna0  VDD VSS kitrel_latch
+xlb18 qa18 cklb MUTE BEN VSS qb18 dpb18 dnb18 VDD VSS kitrel_latch
+xlb17 qa17 cklb MUTE BEN VSS qb17 dpb17 dnb17 VDD VSS kitrel_latch
+xlb16 qa16 cklb MUTE BEN VSS qb16 dpb16 dnb16 VDD VSS kitrel_latch
+xlb15 qa15 cklb MUTE BEN VSS qb15 dpb15 dnb15 VDD VSS kitrel_latch
+xlb14 qa14 cklb MUTE BEN VSS qb14 dpb14 dnb14 VDD VSS kitrel_latch
+xlb13 qa13 cklb MUTE BEN VSS qb13 dpb13 dnb13 VDD VSS kitrel_latch
+xlb12 qa12 cklb MUTE BEN VSS qb12 dpb12 dnb12 VDD VSS kitrel_latch
+xlb11 qa11 cklb MUTE BEN VDD qb11 dpb11 dnb11 VDD VSS kitrel_latch
+xlb10 qa10 cklb MUTE BEN VDD qb10 dpb10 dnb10 VDD VSS kitrel_latch
+xlb9  qa9  cklb MUTE BEN VDD qb9  dpb9  dnb9  VDD VSS kitrel_latch
+xlb8  qa8  cklb MUTE BEN VDD qb8  dpb8  dnb8  VDD VSS kitrel_latch
+xlb7  qa7  cklb MUTE BEN VDD qb7  dpb7  dnb7  VDD VSS kitrel_latch
+xlb6  qa6  cklb MUTE BEN VDD qb6  dpb6  dnb6  VDD VSS kitrel_latch
+xlb5  qa5  cklb MUTE BEN VDD qb5  dpb5  dnb5  VDD VSS kitrel_latch
+xlb4  qa4  cklb MUTE BEN VDD qb4  dpb4  dnb4  VDD VSS kitrel_latch
+xlb3  qa3  cklb MUTE BEN VSS qb3  dpb3  dnb3  VDD VSS kitrel_latch
+xlb2  qa2  cklb MUTE BEN VSS qb2  dpb2  dnb2  VDD VSS kitrel_latch
+xlb1  qa1  cklb MUTE BEN VSS qb1  dpb1  dnb1  VDD VSS kitrel_latch
+xlb0  qa0  cklb MUTE BEN VSS qb0  dpb0  dnb0  VDD VSS kitrel_latch
 
 * core and loads
 xcore vbn vcas rck rckb dpa18 dpa17 dpa16 dpa15 dpa14 dpa13 dpa12 dpa11 dpa10 dpa9 dpa8 dpa7
@@ -62,6 +64,7 @@ xload OUTP OUTN VDD kitrel_load
 cwla ckla VSS 30f
 cwlb cklb VSS 30f
 cwmu MUTE VSS 40f
+cwbe BEN  VSS 40f
 cwrc rck  VSS 15f
 cwrb rckb VSS 15f
 cwdpa18 dpa18 VSS 8f

@@ -55,7 +55,8 @@ def on_grid(grid, pieces):
 # ------------------------------------------------------------------------------
 
 def sine_bench(directory, vectors, vdd=VDD, current=5e-3, lag=False, second_gain=1.0,
-               swap=False, current_sign=-1.0, ck_rate=1, stop=1.06e-6):
+               swap=False, current_sign=-1.0, ck_rate=1, stop=0.72e-6, output_delay=0.0,
+               swap_halves=False):
     """sine.txt of an ideal DAC playing the vector file's words.
 
     Word m, captured at CLK fall m, leaves the A half in the next CK high
@@ -69,13 +70,14 @@ def sine_bench(directory, vectors, vdd=VDD, current=5e-3, lag=False, second_gain
     codes = vectors.codes_at(falls)
     edges, levels = [], []
     for cycle in range(cycles - 2):
-        rise = CLK_FIRST_RISE + TREE_DELAY + PERIOD * (cycle + 1)
-        previous = codes[cycle - 1] if lag and cycle > 0 else codes[cycle]
+        rise = CLK_FIRST_RISE + TREE_DELAY + PERIOD * (cycle + 1) + output_delay
+        previous = codes[cycle - 1] if (lag or swap_halves) and cycle > 0 else codes[cycle]
         edges += [rise, rise + PERIOD / 2]
-        levels += [vd_level(codes[cycle]), second_gain * vd_level(previous)]
+        halves = [vd_level(codes[cycle]), second_gain * vd_level(previous)]
+        levels += halves[::-1] if swap_halves else halves
     vd = steps(np.array(edges), np.array(levels), OUTPUT_RAMP, 0.0)
 
-    supply = steps(np.array([250e-9]), np.array([current_sign * current]),
+    supply = steps(np.array([20e-9]), np.array([current_sign * current]),
                    1e-9, current_sign * 1e-3)
 
     grid = np.unique(np.concatenate([clk[0], ck[0], vd[0], supply[0], [stop]]))
@@ -95,32 +97,55 @@ def sine_bench(directory, vectors, vdd=VDD, current=5e-3, lag=False, second_gain
 # Wake bench
 # ------------------------------------------------------------------------------
 
-def wake_bench(directory, tau=40e-9, release=300e-9, code=255, vdd=VDD, stop=1.1e-6,
-               idle=5e-6, current_sign=-1.0):
-    """wake.txt of an output rising exponentially to its code after release."""
+def wake_bench(directory, tau=40e-9, pd_edges=(300e-9,), code=255, vdd=VDD, stop=1.1e-6,
+               idle=5e-6, current_sign=-1.0, dip=None, vbn_tau=None, ck_rate=1):
+    """wake.txt of an output rising exponentially to its code after each release.
+
+    PD starts high and toggles at each edge. The output is zero while PD is
+    high. dip = (time, code) plays one period of that code from the time on.
+    vbn_tau adds a VBN column settling to 0.75 V from 10 mV above it.
+    """
     cycles = int(stop / PERIOD) + 2
     clk = clock(CLK_FIRST_RISE, PERIOD, cycles, CLK_DELAY, vdd)
-    pd = steps(np.array([release]), np.array([0.0]), 40e-12, vdd)
+    ck = clock(CLK_FIRST_RISE, PERIOD / ck_rate, cycles * ck_rate, TREE_DELAY, vdd)
+    levels = [0.0 if index % 2 == 0 else vdd for index in range(len(pd_edges))]
+    pd = steps(np.array(pd_edges), np.array(levels), 40e-12, vdd)
 
-    after = release + np.arange(0.0, stop - release + 1e-10, 0.1e-9)
-    final = vd_level(code)
-    vd = (np.concatenate(([0.0], after)),
-          np.concatenate(([0.0], final * (1 - np.exp(-(after - release) / tau)))))
-
-    supply = (np.array([0.0, 150e-9, 151e-9, release, release + 1e-9, stop]),
-              current_sign * np.array([7.5e-6, 7.5e-6, idle, idle, 5e-3, 5e-3]))
-
-    grid = np.unique(np.concatenate([clk[0], pd[0], vd[0], supply[0]]))
+    grid = np.unique(np.concatenate([np.arange(0.0, stop, 0.1e-9), clk[0], ck[0], pd[0]]))
     grid = grid[grid <= stop]
-    clk_wave, pd_wave, vd_wave, supply_wave = on_grid(grid, [clk, pd, vd, supply])
-    write_table(directory / "wake.txt",
-                ["time", "v(pd)", "v(clk)", "v(outp)", "v(outn)", "i(vdd)"],
-                grid, [pd_wave, clk_wave, vdd - COMMON - vd_wave / 2,
-                       vdd - COMMON + vd_wave / 2, supply_wave])
+    clk_wave, ck_wave, pd_wave = on_grid(grid, [clk, ck, pd])
+
+    final = vd_level(code)
+    vd = np.zeros_like(grid)
+    vbn = np.full_like(grid, 0.75)
+    releases = list(pd_edges[0::2])
+    asserts = list(pd_edges[1::2]) + [np.inf]
+    taus = np.broadcast_to(np.atleast_1d(tau), (len(releases),))
+    for release, end, constant in zip(releases, asserts, taus):
+        inside = (grid >= release) & (grid < end)
+        vd[inside] = final * (1 - np.exp(-(grid[inside] - release) / constant))
+        if vbn_tau:
+            vbn[inside] += 10e-3 * np.exp(-(grid[inside] - release) / vbn_tau)
+    if dip:
+        inside = (grid >= dip[0]) & (grid < dip[0] + PERIOD)
+        vd[inside] = vd_level(dip[1])
+
+    release = pd_edges[0]
+    supply = np.interp(grid, [0.0, 30e-9, 31e-9, release, release + 1e-9, stop],
+                       [7.5e-6, 7.5e-6, idle, idle, 5e-3, 5e-3])
+    columns = [pd_wave, clk_wave, vdd - COMMON - vd / 2, vdd - COMMON + vd / 2,
+               current_sign * supply]
+    names = ["time", "v(pd)", "v(clk)", "v(outp)", "v(outn)", "i(vdd)"]
+    if vbn_tau:
+        columns.append(vbn)
+        names.append("vbn")
+    columns.append(ck_wave)
+    names.append("ck")
+    write_table(directory / "wake.txt", names, grid, columns)
 
 
 def wake_answer(tau=40e-9, release=300e-9):
-    """Wake time of wake_bench from the closed-form period averages."""
+    """Wake time after one release from the closed-form period averages."""
     starts = CLK_FIRST_RISE + CLK_DELAY + PERIOD * np.arange(400)
     starts = starts[starts > release]
     decay = (tau / PERIOD) * (np.exp(-(starts - release) / tau)

@@ -28,7 +28,7 @@ def sine_run(tmp_path):
 
 @pytest.fixture
 def wake_run(tmp_path):
-    vectors = write_wake(tmp_path / "wake.vec")
+    vectors = write_wake(tmp_path / "wake.vec", pd_edges=(300e-9,), stop=1.1e-6)
     return tmp_path, vectors
 
 
@@ -92,6 +92,22 @@ def test_sine_lag_of_b_is_caught(sine_run):
     assert measure_sine(directory, directory / "sine.vec")["nrz_error_lsb"] > 20
 
 
+def test_sine_swapped_halves_are_caught(sine_run):
+    directory, vectors = sine_run
+    sine_bench(directory, vectors, swap_halves=True)
+    assert measure_sine(directory, directory / "sine.vec")["nrz_error_lsb"] > 20
+
+
+@pytest.mark.parametrize("delay", [0.15e-9, 0.35e-9])
+def test_sine_window_delay_is_taken_out(sine_run, delay):
+    directory, vectors = sine_run
+    sine_bench(directory, vectors, output_delay=delay)
+    result = measure_sine(directory, directory / "sine.vec")
+    assert result["nrz_window_delay_ns"] == pytest.approx(delay * 1e9, abs=0.011)
+    assert result["nrz_error_lsb"] < 0.05
+    assert result["nrz_error_at_edge_lsb"] > 5
+
+
 def test_sine_half_gain(sine_run):
     directory, vectors = sine_run
     sine_bench(directory, vectors, second_gain=0.9)
@@ -116,7 +132,7 @@ def test_sine_uses_signoff_vdd(sine_run, monkeypatch):
 @pytest.mark.parametrize("fault, message", [
     ({"current_sign": 1.0}, "sign of i\\(vdd\\)"),
     ({"swap": True}, "swapped"),
-    ({"stop": 0.9e-6}, "CLK falls"),
+    ({"stop": 0.6e-6}, "CLK falls"),
 ])
 def test_sine_faults_fail(sine_run, fault, message):
     directory, vectors = sine_run
@@ -150,8 +166,9 @@ def test_sine_command_line(sine_run):
                          cwd=ROOT, env=environment, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
-    assert names == ["sfdr_dbc", "power_mw", "ck_toggles_per_period", "nrz_error_lsb",
-                     "half_gain_ratio", "lsb_mv", "fullscale_mv"]
+    assert names == ["sfdr_dbc", "power_mw", "ck_toggles_per_period", "lsb_mv",
+                     "fullscale_mv", "nrz_error_lsb", "nrz_window_delay_ns", "half_gain_ratio",
+                     "nrz_error_at_edge_lsb"]
 
     (directory / "sine.txt").unlink()
     run = subprocess.run([sys.executable, "-m", "kitrel.post", "sine", str(directory)],
@@ -172,6 +189,9 @@ def test_wake_figures(wake_run, capsys):
     assert values["ipd_ua"] == pytest.approx(5.0, rel=1e-4)
     assert values["wake_ns"] == pytest.approx(wake_answer() * 1e9, abs=0.01)
     assert values["wake_ns"] == pytest.approx(192.7, abs=0.01)
+    assert values["wake_first_ns"] == values["wake_ns"]
+    assert values["excursion_lsb"] < 0.6
+    assert values["ck_toggles_per_period"] == 1.0
     assert values["lsb_mv"] == pytest.approx(2 * UNIT_VD * 1e3, rel=1e-6)
 
 
@@ -183,10 +203,64 @@ def test_wake_follows_settling(wake_run):
     assert result["wake_ns"] > 350
 
 
+SCHEDULE = (150e-9, 420e-9, 450e-9, 500e-9, 520e-9)
+
+
+@pytest.mark.parametrize("taus", [(22e-9, 28e-9), (28e-9, 22e-9)])
+def test_wake_after_the_interrupted_wake(tmp_path, taus):
+    """The worse of the two full wakes is the figure, in either order."""
+    write_wake(tmp_path / "wake.vec", pd_edges=SCHEDULE, stop=900e-9)
+    wake_bench(tmp_path, tau=(taus[0], 20e-9, taus[1]), pd_edges=SCHEDULE, stop=900e-9)
+    result = measure_wake(tmp_path, tmp_path / "wake.vec")
+    assert result["wake_first_ns"] == pytest.approx(wake_answer(taus[0], 150e-9) * 1e9, abs=0.01)
+    assert result["wake_last_ns"] == pytest.approx(wake_answer(taus[1], 520e-9) * 1e9, abs=0.01)
+    assert result["wake_ns"] == max(result["wake_first_ns"], result["wake_last_ns"])
+
+
+def test_wake_needs_every_pd_edge(tmp_path):
+    write_wake(tmp_path / "wake.vec", pd_edges=SCHEDULE, stop=800e-9)
+    wake_bench(tmp_path, tau=30e-9, pd_edges=(150e-9,), stop=800e-9)
+    with pytest.raises(MeasurementError, match="PD release"):
+        measure_wake(tmp_path, tmp_path / "wake.vec")
+
+
+@pytest.mark.parametrize("dip, expected", [((402.7e-9, 0), 128.0), ((402.7e-9, 20), 108.0),
+                                           ((402.7e-9, 258), 3.0)])
+def test_wake_excursion_outside_mute_and_host(wake_run, dip, expected):
+    directory, _ = wake_run
+    wake_bench(directory, dip=dip)
+    result = measure_wake(directory, directory / "wake.vec")
+    assert result["excursion_lsb"] == pytest.approx(expected, abs=0.6)
+
+
+@pytest.mark.parametrize("tau", [20e-9, 40e-9])
+def test_wake_vbn_settling(wake_run, tau):
+    """10 mV decaying with tau, read as period averages against a 0.6 mV band."""
+    directory, _ = wake_run
+    wake_bench(directory, vbn_tau=tau)
+    result = measure_wake(directory, directory / "wake.vec")
+
+    release = 300e-9
+    starts = 2.7e-9 + 5e-9 * np.arange(300)
+    starts = starts[starts >= release]
+    average = 10e-3 * (tau / 5e-9) * (np.exp(-(starts - release) / tau)
+                                      - np.exp(-(starts + 5e-9 - release) / tau))
+    last = np.flatnonzero(average > 0.6e-3)[-1]
+    assert result["vbn_settle_first_ns"] == pytest.approx((starts[last] + 5e-9 - release) * 1e9,
+                                                          abs=0.01)
+    assert result["vbn_settle_first_ns"] > (50 if tau == 20e-9 else 100)
+
+
+def test_wake_counts_ck_edges(wake_run):
+    directory, _ = wake_run
+    wake_bench(directory, ck_rate=2)
+    assert measure_wake(directory, directory / "wake.vec")["ck_toggles_per_period"] == 2.0
+
+
 @pytest.mark.parametrize("fault, message", [
     ({"current_sign": 1.0}, "sign of i\\(vdd\\)"),
     ({"stop": 0.5e-6}, "never settles"),
-    ({"release": 80e-9}, "before the PD release"),
+    ({"pd_edges": (80e-9,)}, "PD release"),
 ])
 def test_wake_faults_fail(wake_run, fault, message):
     directory, _ = wake_run
@@ -195,8 +269,31 @@ def test_wake_faults_fail(wake_run, fault, message):
         measure_wake(directory, directory / "wake.vec")
 
 
+@pytest.mark.parametrize("idle, expected", [(5e-9, 0.1), (-50e-9, 0.1), (0.3e-6, 0.3),
+                                             (15e-6, 15.0)])
+def test_wake_idle_current_resolution(wake_run, idle, expected):
+    directory, _ = wake_run
+    wake_bench(directory, idle=idle)
+    assert measure_wake(directory, directory / "wake.vec")["ipd_ua"] == pytest.approx(
+        expected, rel=1e-3)
+
+
+def test_wake_idle_current_of_wrong_sign_fails(wake_run):
+    directory, _ = wake_run
+    wake_bench(directory, idle=-1e-6)
+    with pytest.raises(MeasurementError, match="sign of i"):
+        measure_wake(directory, directory / "wake.vec")
+
+
+def test_wake_starts_after_idle_span(tmp_path):
+    write_wake(tmp_path / "wake.vec", pd_edges=(80e-9,), stop=1.1e-6)
+    wake_bench(tmp_path, pd_edges=(80e-9,))
+    with pytest.raises(MeasurementError, match="before the PD release"):
+        measure_wake(tmp_path, tmp_path / "wake.vec")
+
+
 def test_wake_code_sets_the_sign(tmp_path):
-    write_wake(tmp_path / "wake.vec", code=0)
+    write_wake(tmp_path / "wake.vec", code=0, pd_edges=(300e-9,), stop=1.1e-6)
     wake_bench(tmp_path, code=255)
     with pytest.raises(MeasurementError, match="wrong sign"):
         measure_wake(tmp_path, tmp_path / "wake.vec")

@@ -12,7 +12,7 @@ import pytest
 from kitrel import MeasurementError
 from kitrel.readout import crossings, read_table
 from kitrel.stimulus import (COLUMNS, Vectors, bits_code, capture_edge, sine_codes,
-                             word_bits, write_sine, write_wake)
+                             word_bits, write_pwl, write_sine, write_wake)
 
 CASES = Path(__file__).parent / "cases"
 EPSILON = 1e-12
@@ -59,15 +59,15 @@ def test_sine_codes_span_full_scale():
 def test_sine_header(tmp_path):
     vectors = write_sine(tmp_path / "sine.vec")
     assert vectors.header["stimulus"] == "sine"
-    assert vectors.number("record_start") == pytest.approx(295e-9)
+    assert vectors.number("record_start") == pytest.approx(55e-9)
+    assert vectors.number("tran_stop") == pytest.approx(705e-9)
     assert vectors.integer("samples") == 128
     assert vectors.integer("cycles") == 15
     assert vectors.number("period") == pytest.approx(5e-9)
     assert vectors.number("clk_first_rise") == pytest.approx(2.5e-9)
     assert vectors.number("setup") == pytest.approx(1e-9)
-    assert vectors.number("hold") == pytest.approx(1e-9)
-    assert vectors.number("pd_release") == pytest.approx(20e-9)
-    assert vectors.number("record_start") == pytest.approx(capture_edge(58))
+    assert vectors.number("hold") == pytest.approx(2e-9)
+    assert vectors.number("record_start") == pytest.approx(capture_edge(10))
 
 
 def test_sine_round_trip(tmp_path):
@@ -83,19 +83,48 @@ def test_lead_in_continues_the_sine(tmp_path):
     vectors = write_sine(tmp_path / "sine.vec")
     edges = record_edges(vectors, first=-10, count=10)
     assert list(vectors.codes_at(edges)) == list(sine_codes(first=-10, count=10))
-    assert vectors.code_at(edges[0] - 5e-9) == 128
 
 
-def test_power_down_and_wake_at_mid_scale(tmp_path):
+def test_sine_starts_awake(tmp_path):
     vectors = write_sine(tmp_path / "sine.vec")
-    assert vectors.pd_at(0.0) == 1
-    assert vectors.pd_at(20e-9 - EPSILON) == 1
-    assert vectors.pd_at(20e-9) == 0
-    for time in np.arange(0.0, 242e-9, 1.1e-9):
-        assert vectors.code_at(time) == 128
+    for time in np.arange(0.0, 705e-9, 1.1e-9):
+        assert vectors.pd_at(time) == 0
 
 
-@pytest.mark.parametrize("setup, hold", [(1.0e-9, 1.0e-9), (1.2e-9, 0.4e-9), (0.4e-9, 1.2e-9)])
+def test_pwl_sources_follow_the_vectors(tmp_path):
+    vectors = write_sine(tmp_path / "sine.vec")
+    write_pwl(vectors, tmp_path / "sine.pwl")
+    text = (tmp_path / "sine.pwl").read_text()
+    sources = {}
+    for line in text.splitlines():
+        if line.startswith("vs_"):
+            name = line.split()[0][3:]
+            sources[name] = []
+        elif line.startswith("+ ") and line.strip() != "+ )":
+            fields = line[2:].split()
+            sources[name] += [(float(fields[i]), fields[i + 1]) for i in range(0, len(fields), 2)]
+    assert sorted(sources) == sorted(column.lower() for column in COLUMNS)
+
+    # Each source is the complement of its pin, 100 ps after the vector edge
+    for column, name in enumerate(COLUMNS):
+        times = np.array([time for time, _ in sources[name.lower()]])
+        levels = np.array([0.0 if level == "{0*vdd}" else 1.0
+                           for _, level in sources[name.lower()]])
+        for time in np.arange(0.3e-9, 700e-9, 0.7e-9):
+            pin = vectors.row_at(time - 0.11e-9)[column]
+            if abs(np.interp(time, times, levels) - (1 - pin)) > 1e-9:
+                changed = vectors.row_at(time)[column] != pin
+                assert changed, f"{name} at {time:g} s"
+    assert "d_source" not in text
+
+
+def test_pwl_edge_must_be_short(tmp_path):
+    vectors = write_sine(tmp_path / "sine.vec")
+    with pytest.raises(MeasurementError, match="edge"):
+        write_pwl(vectors, tmp_path / "sine.pwl", edge=1e-9)
+
+
+@pytest.mark.parametrize("setup, hold", [(1.0e-9, 2.0e-9), (1.2e-9, 0.4e-9), (0.4e-9, 1.2e-9)])
 def test_word_valid_only_in_window(tmp_path, setup, hold):
     vectors = write_sine(tmp_path / "sine.vec", setup=setup, hold=hold)
     for edge, code in zip(record_edges(vectors), sine_codes()):
@@ -120,12 +149,27 @@ def test_window_must_fit_the_cycle(tmp_path):
 def test_wake_file(tmp_path):
     vectors = write_wake(tmp_path / "wake.vec")
     assert vectors.header["stimulus"] == "wake"
-    assert vectors.number("pd_release") == pytest.approx(300e-9)
+    assert vectors.number("pd_release") == pytest.approx(150e-9)
+    assert vectors.integer("mute_code") == 128
     for time in (0.0, 150e-9, 300e-9 - EPSILON, 300e-9, 1e-6):
         assert vectors.code_at(time) == 255
-    assert vectors.pd_at(300e-9 - EPSILON) == 1
-    assert vectors.pd_at(300e-9) == 0
+    assert list(vectors.pd_edges(0)) == pytest.approx([150e-9, 450e-9, 520e-9])
+    assert list(vectors.pd_edges(1)) == pytest.approx([420e-9, 500e-9])
+    assert vectors.pd_at(150e-9 - EPSILON) == 1
+    assert vectors.pd_at(150e-9) == 0
+    assert vectors.pd_at(430e-9) == 1
+    assert vectors.pd_at(510e-9) == 1
     assert vectors.pd_at(1e-6) == 0
+
+
+@pytest.mark.parametrize("edges, stop, message", [
+    ((150e-9, 100e-9, 200e-9), 800e-9, "increasing"),
+    ((150e-9, 200e-9), 800e-9, "released"),
+    ((150e-9,), 100e-9, "after the last"),
+])
+def test_wake_schedule_must_end_released(tmp_path, edges, stop, message):
+    with pytest.raises(MeasurementError, match=message):
+        write_wake(tmp_path / "wake.vec", pd_edges=edges, stop=stop)
 
 
 # ------------------------------------------------------------------------------

@@ -76,33 +76,34 @@ T {parks PBIAS at VDD
 in power-down} 740 -850 0 0 0.2 0.2 {layer=8}
 T {Line drive} -200 -680 0 0 0.5 0.5 {}
 L 4 -200 -645 1300 -645 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=Mfeed1 L=0.7 W=4 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=Mfeed1 L=0.7 W=4 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 1 {name=l33 lab=DIODE}
 C {lab_pin.sym} -20 -500 0 0 {name=l34 lab=PBIAS}
 C {lab_pin.sym} 20 -530 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 -500 0 1 {name=l36 lab=VDD}
-T {13 pfet units, half of
-the 260 uA feed} -60 -450 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=Mfeed2 L=0.7 W=4 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {15 pfet units, half of
+the 300 uA feed} -60 -450 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=Mfeed2 L=0.7 W=4 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -470 0 1 {name=l37 lab=DIODE}
 C {lab_pin.sym} 380 -500 0 0 {name=l38 lab=PBIAS}
 C {lab_pin.sym} 420 -530 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 420 -500 0 1 {name=l40 lab=VDD}
 T {other half of the feed} 340 -450 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -500 0 0 {name=Mline1 L=3.2 W=2 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -500 0 0 {name=Mline1 L=3.2 W=2 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -530 0 1 {name=l41 lab=DIODE}
 C {lab_pin.sym} 780 -500 0 0 {name=l42 lab=VBN}
 C {lab_pin.sym} 820 -470 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 -500 0 1 {name=l44 lab=VSS}
-T {13 units at the unit
+T {15 units at the unit
 density, half the line diode} 740 -450 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -500 0 0 {name=Mline2 L=3.2 W=2 nf=1 mult=13 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -500 0 0 {name=Mline2 L=3.2 W=2 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l45 lab=DIODE}
 C {lab_pin.sym} 1180 -500 0 0 {name=l46 lab=VBN}
 C {lab_pin.sym} 1220 -470 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 -500 0 1 {name=l48 lab=VSS}
-T {k = 13 keeps the line time
-constant under 20 ns at ff_hot} 1140 -450 0 0 0.2 0.2 {layer=8}
+T {k = 15 keeps the line time
+constant under 20 ns, 20.5 ns at
+k = 13 at 85 C with slow nfets} 1140 -450 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -500 0 0 {name=Mlinecut L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -530 0 1 {name=l49 lab=VBN}
 C {lab_pin.sym} 1580 -500 0 0 {name=l50 lab=LINE_EN}
@@ -222,3 +223,10 @@ Cline steps from VDD to VSS at the same moment and takes back most of the
 channel charge that the unit drains release as the cascodes turn on.
 At power-down the line diode leaves at once, and the line joins IREF only
 after Cline has recharged, which cancels the opposite kick.} -200 720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=Mcancelup L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 830 0 1 {name=l111 lab=LINE_EN_B}
+C {lab_pin.sym} 780 800 0 0 {name=l112 lab=BEN}
+C {lab_pin.sym} 820 770 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 820 800 0 1 {name=l114 lab=VDD}
+T {raises Cline with BEN, so its charge
+meets the drain charge at power-down} 740 850 0 0 0.2 0.2 {layer=8}

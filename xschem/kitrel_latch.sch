@@ -8,6 +8,7 @@ T {kitrel_latch.sch  ---  data flip-flop, mute and low-crossing driver} 0 -400 0
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=D}
 C {iopin.sym} 0 -280 0 0 {name=p2 lab=CK}
 C {iopin.sym} 0 -260 0 0 {name=p3 lab=MUTE}
+C {iopin.sym} 0 -250 0 0 {name=p10 lab=BEN}
 C {iopin.sym} 0 -240 0 0 {name=p4 lab=MV}
 C {iopin.sym} 0 -220 0 0 {name=p5 lab=Q}
 C {iopin.sym} 0 -200 0 0 {name=p6 lab=DP}
@@ -52,10 +53,10 @@ C {lab_pin.sym} 820 200 0 0 {name=l24 lab=VSS}
 T {master, minimum} 860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MPMF1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l25 lab=XMF}
-C {lab_pin.sym} 1280 200 0 0 {name=l26 lab=MUTE}
+C {lab_pin.sym} 1280 200 0 0 {name=l26 lab=BENB}
 C {lab_pin.sym} 1320 170 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 1320 200 0 0 {name=l28 lab=VDD}
-T {master keeper NOR: MUTE clears M1} 1360 240 0 0 0.2 0.2 {}
+T {master keeper NOR: clears M1 while BEN low} 1360 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MPMF2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l29 lab=M3}
 C {lab_pin.sym} 1780 200 0 0 {name=l30 lab=M2}
@@ -64,7 +65,7 @@ C {lab_pin.sym} 1820 200 0 0 {name=l32 lab=VDD}
 T {master keeper NOR} 1860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MNMF1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l33 lab=M3}
-C {lab_pin.sym} 280 400 0 0 {name=l34 lab=MUTE}
+C {lab_pin.sym} 280 400 0 0 {name=l34 lab=BENB}
 C {lab_pin.sym} 320 430 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 320 400 0 0 {name=l36 lab=VSS}
 T {master keeper NOR} 360 440 0 0 0.2 0.2 {}
@@ -112,10 +113,10 @@ C {lab_pin.sym} 1820 600 0 0 {name=l64 lab=VSS}
 T {slave output, also drives sub-DAC B} 1860 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MPSF1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 830 0 0 {name=l65 lab=S2}
-C {lab_pin.sym} 280 800 0 0 {name=l66 lab=MUTEN}
+C {lab_pin.sym} 280 800 0 0 {name=l66 lab=BEN}
 C {lab_pin.sym} 320 770 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 320 800 0 0 {name=l68 lab=VDD}
-T {slave keeper NAND: MUTE clears Q} 360 840 0 0 0.2 0.2 {}
+T {slave keeper NAND: clears Q while BEN low} 360 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPSF2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 830 0 0 {name=l69 lab=S2}
 C {lab_pin.sym} 780 800 0 0 {name=l70 lab=Q}
@@ -124,7 +125,7 @@ C {lab_pin.sym} 820 800 0 0 {name=l72 lab=VDD}
 T {slave keeper NAND} 860 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MNSF1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 0 {name=l73 lab=S2}
-C {lab_pin.sym} 1280 800 0 0 {name=l74 lab=MUTEN}
+C {lab_pin.sym} 1280 800 0 0 {name=l74 lab=BEN}
 C {lab_pin.sym} 1320 830 0 0 {name=l75 lab=XSF}
 C {lab_pin.sym} 1320 800 0 0 {name=l76 lab=VSS}
 T {slave keeper NAND} 1360 840 0 0 0.2 0.2 {}
@@ -242,3 +243,15 @@ C {lab_pin.sym} 780 1800 0 0 {name=l150 lab=DP}
 C {lab_pin.sym} 820 1830 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 820 1800 0 0 {name=l152 lab=VSS}
 T {NOR second input} 860 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2000 0 0 {name=MPBE W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2030 0 0 {name=l153 lab=BENB}
+C {lab_pin.sym} 1280 2000 0 0 {name=l154 lab=BEN}
+C {lab_pin.sym} 1320 1970 0 0 {name=l155 lab=VDD}
+C {lab_pin.sym} 1320 2000 0 0 {name=l156 lab=VDD}
+T {clear inverter, minimum: static while awake} 1360 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2000 0 0 {name=MNBE W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1970 0 0 {name=l157 lab=BENB}
+C {lab_pin.sym} 1780 2000 0 0 {name=l158 lab=BEN}
+C {lab_pin.sym} 1820 2030 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 1820 2000 0 0 {name=l160 lab=VSS}
+T {clear inverter, minimum: static while awake} 1860 2040 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ which runs in d_cosim beside it.
                                 └─► BEN gate ─► copy of the tree path ─► CKLA CKLB      │
  T[14:0] B[3:0] ─► 19 kitrel_latch (A, CLK fall) ─► 19 kitrel_latch (B, CLK rise)       ▼
                           └── DP/DN ──────────────────────────► 38 switching cells ─► OUTP/OUTN
- IREF 20 uA ─► kitrel_bias ─► VBN (13x line drive) ─► 2 × 255 kitrel_unit             │
+ IREF 20 uA ─► kitrel_bias ─► VBN (15x line drive) ─► 2 × 255 kitrel_unit             │
                           └─► VCAS (0 V in power-down) ─► cascodes           kitrel_load, 2 × 125 Ω
 ```
 
@@ -33,7 +33,7 @@ which runs in d_cosim beside it.
 | kitrel_tree | xschem | One stage of the complementary resampling tree |
 | kitrel_latch | xschem | Flip-flop, mute multiplexer and low-crossing driver |
 | kitrel_clock | xschem | PD gate, REN and BEN gating, splitter, latch clocks through a copy of the tree path |
-| kitrel_bias | xschem | Wide-swing bias, separate reference node, 13x active line drive |
+| kitrel_bias | xschem | Wide-swing bias, separate reference node, 15x active line drive |
 | kitrel_load | xschem | Two 125 ohm res_high_po loads |
 | kitrel_core | SPICE | Both unit arrays, 38 switching cells, 62-stage tree |
 | kitrel_dac | SPICE | Core, 38 latches, clock, bias and loads |
@@ -104,28 +104,35 @@ The pins of `kitrel_dac` are listed below. Logic levels are those of VDD.
 | SCLK | output | Gated clock for the sequencer |
 | OUTP, OUTN | output | Differential current output into the on-chip 125 ohm loads |
 
-The host launches each word on the rising edge of CLK. Sub-DAC A captures it on
-the falling edge, and sub-DAC B takes it from A on the next rising edge. The word
-at the pins must meet the window below at every corner. The sine bench holds
-each word valid only inside this window and drives its complement outside it,
-so a capture outside the window shows in the output.
+The host launches each word on the rising edge of CLK. Sub-DAC A captures it
+through its latch clock, which follows the falling edge through a copy of the
+resampling tree's path, and sub-DAC B takes it from A on the next rising edge.
+The word at the pins must meet the window below at every corner. A host flop
+that launches on the rising edge meets the hold by construction, and meets the
+setup with a clock-to-output of 1.5 ns or less. The sine bench holds each word
+valid only inside this window and drives its complement outside it, so a
+capture outside the window shows in the output.
 
 | Parameter | Value | Reference edge |
 |---|---|---|
 | Setup of T and B | 1.0 ns | falling edge of CLK |
-| Hold of T and B | 1.0 ns | falling edge of CLK |
+| Hold of T and B | 2.0 ns | falling edge of CLK |
 | NRZ period of a word at the output | from 0.5 to 1.5 periods after | falling edge of CLK |
+
+The window bench (`benches/blocks/window.sp`) finds the setup and hold that the
+capture path needs at each corner. Its margins against this window are rows
+of the sign-off and are listed in section 2.
 
 ## 4 Use
 
-The tools come with the machine: ngspice, xschem, Verilator, Yosys and the
-sky130A PDK. Python needs numpy and pytest (scipy is not needed by the
+The tools come with the machine: ngspice, xschem, Verilator, Yosys, Magic,
+netgen, KLayout and the sky130A PDK. Python needs numpy and pytest (scipy is not needed by the
 measurement code). The sign-off tool `signoff` is also required. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`.
 
-The main job, the sine bench at the typical corner, printing its SFDR (about an
-hour of one core, since it wakes the whole DAC and plays 140 samples):
+The main job, the sine bench at the typical corner, printing its SFDR (about
+half an hour of one core for 140 samples of the whole DAC at transistor level):
 
     make sine
 
@@ -135,6 +142,19 @@ The tests (measurement tests, then `signoff run` on every configuration in
     make check
 
 `.ci/run` installs the Python packages and runs the same command.
+
+The unit array's layout is drawn, checked (Magic and KLayout DRC, netgen LVS)
+and extracted by `make array`, which CI runs too. The crossed corners run
+outside CI. Each block's shortest bench runs at twelve crossings of process,
+supply, temperature and passives, and the figures go to `doc/crossed.rst`:
+
+    make crossed
+
+The mismatch survey runs outside CI too. It simulates 32 INL seeds and 8 sine
+seeds at tt, none of them a seed of the sign-off rows, and writes each seed's
+figures with the worst and the mean to `doc/mismatch.rst`:
+
+    make mismatch
 
 ## 5 Files
 
@@ -147,4 +167,4 @@ The tests (measurement tests, then `signoff run` on every configuration in
 | `kitrel/` | Measurement code and stimulus generator |
 | `tests/` | Measurement tests, `cases/` and planted faults in `faults/` |
 | `signoff/` | Configuration, locked limits and the pending list |
-| `doc/` | Design review, design failures and the sequencer |
+| `doc/` | Design review, design failures, the sequencer and the mismatch survey |
