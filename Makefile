@@ -136,9 +136,10 @@ test:
 # Every configuration in signoff/ runs whole. Only SIGNOFF PASS is signed off;
 # SIGNOFF OPEN means that all that failed stands in signoff/pending.
 
+# JOBS limits the parallel runs of the sign-off (all cores when empty).
+
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS       ?=
-# JOBS limits the parallel runs of the sign-off (all cores when empty).
 
 check: test all
 	@for config in $(CONFIGS); do \
@@ -185,7 +186,7 @@ mismatch-sine: all
 CROSSED         ?= $(BUILD)/crossed
 CROSSED_CORES   ?= 2
 CROSSED_CONFIG  := crossed/kitrel_crossed.toml
-CROSSED_BENCHES := bias wake
+CROSSED_BENCHES := bias window switching wake
 CROSSED_CORNERS := sf_low_cold sf_low_hot sf_high_cold sf_high_hot \
                    fs_low_cold fs_low_hot fs_high_cold fs_high_hot \
                    ss_low_hot ff_high_cold ss_cold_passives_low ff_hot_passives_high

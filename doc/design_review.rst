@@ -163,8 +163,10 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - ff_hot: the data pair moves 0.308 ns after its pass device closes,
        while setup is 1.73 ns.
      - minor
-     - The latch clock delay is set so that the data edge sits near the
-       middle of the dump half at every corner.
+     - The latch clock delay is to be set so that the data edge sits near
+       the middle of the dump half at every corner. Not mended yet: the
+       switching bench reads 0.226 ns of hold for the one-unit cell of
+       sub-DAC B at ff_hot (signoff/pending).
      - ``benches/sine.sp`` (cell 11) and ``benches/blocks/switching.sp``
        (cells 0 and 18 of both sub-DACs), rows ``hold``, ``setup``,
        ``switch_hold`` and ``switch_setup``
@@ -206,6 +208,8 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - The dummy gate loads of the lighter switching cells have source and
        drain on VSS, so leaf 6 switches 18 to 28 ps after a 16-unit leaf.
      - minor
-     - The dummies sit at the real devices' source level.
+     - The dummies are to sit at the real devices' source level. Not mended
+       yet: the switching bench reads 22 to 31 ps of leaf spread
+       (signoff/pending).
      - ``benches/blocks/switching.sp``, row ``switch_skew`` (at most 5 ps)
        at every corner

@@ -167,3 +167,22 @@ models as the sign-off benches.
      - The line diode and its feed are 15 copies of the reference (about
        40 uA and 0.07 mW more), which scales the time constant by 13/15.
      - ``make crossed`` (``signoff sim crossed/kitrel_crossed.toml bias``)
+   * - The wake bench gave no figures at the crossed corner sf, 1.89 V,
+       -40 C: its power-down current read -11 nA and failed the sign check.
+     - At the cold corners the power-down current is a few nA, under the
+       integration noise of i(vdd) over the 100 ns before release.
+     - The bench reports 0.1 uA, its resolution, as the bound of any reading
+       between -0.1 and 0.1 uA, and a reading below -0.1 uA still fails as a
+       sign error. tt and ss_cold now read 0.1 uA, ff_hot 12.6 uA.
+     - ``make crossed`` (wake at sf_high_cold)
+   * - With SETTLE at 24, the VBN line came within 0.6 mV only 147.5 ns after
+       the last release at fs, 1.71 V, -40 C, after the unmute at 145 to
+       155 ns.
+     - After a power-down 50 ns into a wake the cancelling charge outweighs
+       the smaller drain charge, and the line recovers from 12 mV below with
+       a time constant near 40 ns at that corner.
+     - SETTLE is 28 (unmute 165 to 175 ns after release), and row
+       ``wake_vbn_settle`` holds the line within 0.6 mV by 160 ns at every
+       corner.
+     - ``make crossed`` (wake at fs_low_cold, SETTLE 24, 13 copies of line
+       drive)

@@ -40,7 +40,8 @@ class Bench:
     figures: tuple
 
 
-# A figure whose worst side is not known is listed with its least and its greatest.
+# A figure whose worst side is not known is listed with its least and its greatest,
+# as is every figure of a bench that is not listed here.
 BENCHES = (
     Bench("bias", "Bias generator", (
         Figure("tau_vbn_ns",       "VBN recovery time constant", "ns", "max", 2),
@@ -48,8 +49,30 @@ BENCHES = (
         Figure("t_vcas_settle_ns", "VCAS settling",              "ns", "max", 1),
         Figure("ipd_ua",           "Power-down current",         "uA", "max", 6),
     )),
-    Bench("window", "Capture window at the pins", ()),
-    Bench("switching", "Switching cells and leaf skew", ()),
+    Bench("window", "Capture window at the pins", (
+        Figure("setup_ns",         "Setup needed",  "ns", "max",  3),
+        Figure("hold_ns",          "Hold needed",   "ns", "max",  3),
+        Figure("setup_margin_ns",  "Setup margin",  "ns", "min",  3),
+        Figure("hold_margin_ns",   "Hold margin",   "ns", "min",  3),
+        Figure("capture_delay_ns", "Capture delay", "ns", "both", 3),
+    )),
+    Bench("switching", "Switching cells and leaf skew", (
+        Figure("hold_min_ns",        "Hold, least",          "ns", "min", 3),
+        Figure("setup_min_ns",       "Setup, least",         "ns", "min", 3),
+        Figure("skew_ps",            "Leaf skew",            "ps", "max", 2),
+        Figure("hold_a18_ns",        "Hold, A cell 18",      "ns", "min", 3),
+        Figure("hold_b18_ns",        "Hold, B cell 18",      "ns", "min", 3),
+        Figure("hold_a0_ns",         "Hold, A cell 0",       "ns", "min", 3),
+        Figure("hold_b0_ns",         "Hold, B cell 0",       "ns", "min", 3),
+        Figure("setup_a18_ns",       "Setup, A cell 18",     "ns", "min", 3),
+        Figure("setup_b18_ns",       "Setup, B cell 18",     "ns", "min", 3),
+        Figure("setup_a0_ns",        "Setup, A cell 0",      "ns", "min", 3),
+        Figure("setup_b0_ns",        "Setup, B cell 0",      "ns", "min", 3),
+        Figure("c_min_mv",           "Common node, least",   "mV", "min", 0),
+        Figure("s_min_mv",           "Source node, least",   "mV", "min", 0),
+        Figure("unit_vds_min_mv",    "Unit VDS, least",      "mV", "min", 0),
+        Figure("cascode_vds_min_mv", "Cascode VDS, least",   "mV", "min", 0),
+    )),
     Bench("wake", "Whole-DAC wake-up", (
         Figure("ipd_ua",                "Power-down current",          "uA",  "max",  3),
         Figure("wake_ns",               "Wake-up",                     "ns",  "max",  1),

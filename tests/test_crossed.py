@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -143,6 +144,18 @@ def test_document_names_generator_and_marks_benches_not_run(tmp_path):
     assert "   * - fs_high_hot\n     - met" in text
 
 
+@pytest.mark.parametrize("margins", [(0.9, 0.35, 0.6), (0.35, 0.9, 0.6)])
+def test_window_margin_worst_is_the_smallest(tmp_path, margins):
+    lines = [f"window {corner}: setup_ns=0.5, hold_ns=1.2, setup_margin_ns={margin}, "
+             f"hold_margin_ns=0.8, capture_delay_ns=1.1" for corner, margin in zip(CORNERS, margins)]
+    lines.append("row window_setup, met on the schematic: 0.35 ns (at least 0.3) at "
+                 f"{CORNERS[margins.index(0.35)]}; 3 values from 0.35 to 0.9")
+    folder = write_run(tmp_path, "window", lines, {"window_setup": dict(zip(CORNERS, margins))})
+    result = gather(folder, tmp_path / "window.log", WINDOW, CORNERS)
+    chosen, value, _ = worst_over_corners(result.runs, WINDOW.figures[2])
+    assert (chosen.corner, value) == (CORNERS[margins.index(0.35)], 0.35)
+
+
 def test_corner_table_from_configuration(tmp_path):
     bias_run(tmp_path, [14.5, 18.0, 19.2],
              "row bias_tau, met on the schematic: 19.2 ns (at most 20) at fs_high_hot; "
@@ -155,13 +168,13 @@ def test_corner_table_from_configuration(tmp_path):
     assert "   * - sf_low_cold\n     - sf\n     - 1.71\n     - -40\n     - typical" in text
 
 
-def test_unknown_bench_lists_least_and_greatest(tmp_path):
+def test_unlisted_bench_lists_least_and_greatest(tmp_path):
     lines = [f"window {corner}: setup_ns={setup}, hold_ns=0.2"
              for corner, setup in zip(CORNERS, (0.4, 0.9, 0.6))]
     lines.append("row hold, met on the schematic: 0.2 ns (at least 0.1) at sf_low_cold; "
                  "3 values from 0.2 to 0.2")
     folder = write_run(tmp_path, "window", lines, {"hold": dict.fromkeys(CORNERS, 0.2)})
-    result = gather(folder, tmp_path / "window.log", WINDOW, CORNERS)
+    result = gather(folder, tmp_path / "window.log", replace(WINDOW, figures=()), CORNERS)
     least, greatest = (worst_over_corners(result.runs, side) for side in sides(result.bench.figures[0]))
     assert (least[0].corner, least[1]) == ("sf_low_cold", 0.4)
     assert (greatest[0].corner, greatest[1]) == ("sf_low_hot", 0.9)

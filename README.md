@@ -41,52 +41,74 @@ which runs in d_cosim beside it.
 
 ## 2 Results
 
-The table below gives each row of the specification with its limit and the
-worst figure over the corners or seeds that the row holds. Every figure comes
-from ngspice on the schematic netlists (transistors, with estimated wire loads);
-no layout is drawn yet and the model is not built. The figures come from
-a clean-clone `.ci/run` of this design (`build/signoff/kitrel/spec/values.csv`),
-whose only failures outside the pending list were the two ss_cold sine rows
-that now stand in it.
+The tables below give each row with its limit and the worst figure over the
+corners or seeds that the row holds. Every figure comes from ngspice on the
+schematic netlists (transistors, with estimated wire loads). The unit array is
+drawn but the core is not, so no figure comes from an extracted layout yet, and
+the model is not built. The figures come from a clean-clone `.ci/run` of this
+design with an empty HOME (`build/signoff/kitrel/spec/values.csv` and each
+bench's `post.log`), which ended SIGNOFF OPEN.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| sfdr_tt, SFDR at typical | at least 45 dBc | 57.3 dBc | tt | schematic |
-| sfdr, SFDR at every corner | at least 45 dBc | no figure at ss_cold (pending); 57.3 dBc at tt, 57.4 dBc at ff_hot | ss_cold | schematic |
-| power, active power | at most 22 mW | 11.8 mW | tt | schematic |
-| wake_tt, wake-up at typical | at most 500 ns | 202.5 ns | tt | schematic |
-| wake, wake-up at every corner | at most 500 ns | 202.5 ns | ss_cold | schematic |
-| wake_200 (stretch) | at most 200 ns | 202.5 ns | ss_cold | schematic |
-| ipd, power-down current | at most 20 uA | 12.6 uA | ff_hot | schematic |
+| sfdr_tt, SFDR at typical | at least 45 dBc | 57.32 dBc | tt | schematic |
+| sfdr, SFDR at every corner | at least 45 dBc | 57.32 dBc (57.44 at ss_cold, 57.38 at ff_hot) | tt | schematic |
+| power, active power | at most 22 mW | 11.89 mW | tt | schematic |
+| wake_tt, wake-up at typical | at most 500 ns | 177.5 ns | tt | schematic |
+| wake, wake-up at every corner | at most 500 ns | 177.5 ns | ss_cold | schematic |
+| wake_200 (stretch) | at most 200 ns | 177.5 ns, met | ss_cold | schematic |
+| ipd, power-down current | at most 20 uA | 12.6 uA (tt and ss_cold read the 0.1 uA bound) | ff_hot | schematic |
 | inl, 8 seeds | at most 1 LSB | 0.153 LSB | tt | schematic |
-| dnl, 8 seeds | at most 0.5 LSB | 0.109 LSB | tt | schematic |
+| dnl, 8 seeds | at most 0.5 LSB | 0.121 LSB | tt | schematic |
 | sfdr_model, model to Nyquist | at least 48 dBc | not built | | model |
 | model_agree | at most 3 dB | not built | | model |
 | seq_bench, seq_reset, flow rows | | not built | | logic |
 
-The project's own rows, from the review of the plan, are below.
+The project's own rows come from the review findings. Each holds at every
+corner unless a corner is named.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| bias_tau, VBN recovery time constant | at most 20 ns | 18.8 ns | ff_hot | schematic |
-| bias_vbn_settle, VBN within 0.3 mV | at most 150 ns | 116.6 ns | ff_hot | schematic |
-| bias_vcas_settle, VCAS within 1 % | at most 75 ns | 43.2 ns | ss_cold | schematic |
-| resampling_runs, CK edges a period | exactly 1 | 1 at tt and ff_hot, no figure at ss_cold (pending) | ss_cold | schematic |
+| bias_tau, VBN recovery time constant | at most 20 ns | 16.4 ns | ff_hot | schematic |
+| bias_vbn_settle, VBN within 0.3 mV | at most 150 ns | 106.4 ns | ff_hot | schematic |
+| bias_vcas_settle, VCAS within 1 % | at most 75 ns | 46.4 ns | ss_cold | schematic |
+| resampling_runs, leaf CK edges a period after a real wake | exactly 1 | 1 | every corner | schematic |
+| wake_excursion, outside the mute and host codes | at most 1 LSB | 0.51 LSB | ss_cold | schematic |
+| wake_vbn_settle, VBN within 0.6 mV after any release | at most 160 ns | 112.5 ns | ss_cold | schematic |
+| nrz, half-period error at the best window delay | at most 10 LSB | 2.19 LSB | ss_cold | schematic |
+| hold, cell 11 of both sub-DACs | at least 0.3 ns | 0.308 ns | ff_hot | schematic |
+| setup, cell 11 of both sub-DACs | at least 0.3 ns | 1.146 ns | ss_cold | schematic |
+| window_setup, setup margin at the pins against 1 ns | at least 0.3 ns | 1.63 ns | ff_hot | schematic |
+| window_hold, hold margin at the pins against 2 ns | at least 0.3 ns | 0.80 ns | ss_cold | schematic |
+| switch_hold, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.226 ns, pending | ff_hot | schematic |
+| switch_setup, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 1.127 ns | ss_cold | schematic |
+| switch_skew, spread of the 19 real leaves | at most 5 ps | 30.9 ps, pending | ss_cold | schematic |
 
-Further figures printed by the benches (worst over the corners unless a
-corner is named) are listed below. They hold no row.
+The `wake` figure is set by the settle count (MUTE falls 165 to 175 ns after
+release). The VBN line itself is within 0.6 mV at most 112.5 ns after a
+release at these corners and 147.5 ns at the crossed corners, so the circuit
+allows a wake of about 150 ns. A one-word lag of sub-DAC B, or swapped halves,
+applied to the tt record reads 97.9 LSB on the `nrz` figure, about ten times
+its limit.
+
+Further figures printed by the benches are listed below. They hold no row.
 
 | Figure | Value | Meaning |
 |---|---|---|
-| sine.hold_ns | 0.308 ns at ff_hot, 0.399 ns at tt | Data pair moves after its pass device closes (review finding D1) |
-| sine.setup_ns | 1.54 ns at tt, 1.73 ns at ff_hot | Data pair settled before its pass device opens |
-| sine.cascode_vds_min_mv | 208 mV at ss_cold, 293 mV at tt | Cascode drain-source voltage through the crossings (D7) |
-| sine.s_min_mv | 804 mV at ss_cold | Lowest source node of the data pair (D7) |
-| sine.nrz_error_lsb | 6.07 LSB at tt, 5.55 LSB at ff_hot | Either half period against the applied word (R2) |
-| sine.half_gain_ratio | 1.020 at tt, 1.018 at ff_hot | Gain of B's half over A's half (R2) |
-| sine.lsb_mv, sine.fullscale_mv | 2.48 mV and 633 mV at tt | Differential LSB and full scale at tt (D8) |
-| bias.power_mw | 0.70 mW at tt | Bias generator alone, over its 0.5 mW allocation |
-| CI wall time | about 71 minutes (the sine bench alone about 70) | Whole `.ci/run` on 8 cores |
+| sine.nrz_error_at_edge_lsb | 6.47 LSB at ss_cold | Half-period error with the windows at the CK edges |
+| sine.nrz_window_delay_ns | 0.16 to 0.20 ns | Window delay that gives the `nrz` figure |
+| sine.half_gain_ratio | 0.997 to 1.001 | Gain of B's half over A's half |
+| sine.cascode_vds_min_mv | 139 mV at ss_cold, 331 mV at tt | Cascode drain-source voltage through the crossings (D7) |
+| sine.lsb_mv, sine.fullscale_mv | 2.48 mV and 633 mV at tt | Differential LSB and full scale (D8) |
+| bias.power_mw | 0.82 mW at ff_hot | Bias generator alone, over its 0.5 mW allocation |
+| CI time | 44.7 min and 183 CPU min | Whole `.ci/run` on 8 cores with 5 sign-off runs at a time beside other jobs |
+
+The sine bench takes 26 to 29 CPU minutes a corner, over the 25-minute aim
+for one run. About 4 minutes of each whole-DAC run go to subcircuit and
+parameter expansion of the kit's models, and the transient keeps ngspice's
+default tolerances, because looser ones moved its figures (reltol 2e-3 moved
+the lowest node c by 150 mV and the hold by 57 ps, and bypass moved the SFDR
+by 1.5 dB, against the sine at tt).
 
 ## 3 Interface
 
@@ -120,8 +142,10 @@ capture outside the window shows in the output.
 | NRZ period of a word at the output | from 0.5 to 1.5 periods after | falling edge of CLK |
 
 The window bench (`benches/blocks/window.sp`) finds the setup and hold that the
-capture path needs at each corner. Its margins against this window are rows
-of the sign-off and are listed in section 2.
+capture path needs at each corner. It needs a hold of 0.73 ns at ff_hot to
+1.20 ns at ss_cold after the CLK fall, and no setup before it (data may arrive
+0.63 to 0.89 ns after the fall). Its margins against this window are rows of
+the sign-off and are listed in section 2.
 
 ## 4 Use
 
@@ -146,7 +170,10 @@ The tests (measurement tests, then `signoff run` on every configuration in
 The unit array's layout is drawn, checked (Magic and KLayout DRC, netgen LVS)
 and extracted by `make array`, which CI runs too. The crossed corners run
 outside CI. Each block's shortest bench runs at twelve crossings of process,
-supply, temperature and passives, and the figures go to `doc/crossed.rst`:
+supply, temperature and passives, and the figures go to `doc/crossed.rst`.
+That record has not been written for this circuit yet (see
+`signoff/pending`), and the failures that the first crossed runs showed are
+in `doc/failures.rst`:
 
     make crossed
 
@@ -168,3 +195,5 @@ figures with the worst and the mean to `doc/mismatch.rst`:
 | `tests/` | Measurement tests, `cases/` and planted faults in `faults/` |
 | `signoff/` | Configuration, locked limits and the pending list |
 | `doc/` | Design review, design failures, the sequencer and the mismatch survey |
+| `layout/` | Magic script of the unit array and its netgen setup |
+| `crossed/` | Configuration of the crossed corners |
