@@ -11,8 +11,8 @@ BUILD      := build
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist cells rtl stimulus array test check sine mismatch mismatch-inl \
-        mismatch-sine clean
+.PHONY: all netlist cells rtl stimulus array array-rx layout-png row clocktree clocktree-rx \
+        core core-rc test check sine mismatch mismatch-inl mismatch-sine clean
 
 all: netlist cells rtl stimulus
 
@@ -37,13 +37,17 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 
 CORE_PARTS := kitrel_unit kitrel_tree kitrel_switch16 kitrel_switch8 kitrel_switch4 \
               kitrel_switch2 kitrel_switch1
-CELLS      := $(BUILD)/cells/kitrel_core.spice
+CELLS      := $(BUILD)/cells/kitrel_core.spice $(BUILD)/cells/kitrel_core_drawn.spice
 
 cells: $(CELLS) $(NETLISTS)
 
 $(BUILD)/cells/kitrel_core.spice: $(CORE_PARTS:%=$(BUILD)/netlist/%.spice) spice/kitrel_core.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+# The drawn core is compared with the netlist without its wire estimates.
+$(BUILD)/cells/kitrel_core_drawn.spice: $(BUILD)/cells/kitrel_core.spice
+	sed '/^cw/d' $< > $@
 
 # ------------------------------------------------------------------------------
 # Sequencer logic
@@ -123,6 +127,189 @@ $(LAYOUT)/kitrel_array.done: $(ARRAYDEPS)
 	    && test "$$magic" = 0 && test "$$klayout" = 0 && test $$lvs = match
 	@touch $@
 
+# Outside CI. Both targets take CELL (kitrel_core for the core) and read the
+# GDS that the cell's own layout target wrote. array-rx extracts the flat cell
+# with resistance and takes one operating point at tt, with VBN from a bench
+# source and every other port at 1.0 V unless RXPORTS sets it. RXPORTS holds
+# the core's ports (the bias bench's VCAS, one data side and one clock side
+# on), which the array lacks. RXBIAS gives one schematic unit 10 uA at a drain
+# of 1.0 V. The target fails on a drop over 0.1 mV.
+
+CELL       ?= kitrel_array
+CELLGDS    ?= $(firstword $(wildcard $(LAYOUT)/$(CELL).gds $(LAYOUT)/*/$(CELL).gds) \
+              $(LAYOUT)/$(CELL).gds)
+ARRAYRX    := $(LAYOUT)/rx
+RXBIAS     := 0.9211
+RXPORTS    ?= VDD=1.8 VCAS=1.3755 RCK=1.8 RCKB=0 DP*=1.8 DN*=0 OUTP=1.5 OUTN=1.5
+RXLIB      := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/sky130.lib.spice
+RXMAGIC    := 'gds read $(abspath $(CELLGDS))' 'load $(CELL)' 'flatten $(CELL)_rx' \
+              'load $(CELL)_rx' 'select top cell' 'extract all' 'extresist tolerance 10' \
+              'extresist all' \
+              'ext2spice lvs' 'ext2spice extresist on' 'ext2spice cthresh infinite' \
+              'ext2spice -o $(CELL)_rx.spice' 'quit -noprompt'
+PYTHON_EXE ?= python3
+PNGWIDTH   ?= 1200
+
+array-rx: $(ARRAYRX)/$(CELL)_rx.log
+	@cat $(ARRAYRX)/$(CELL)_rx.time
+	$(PYTHON) -m kitrel.meshdrop measure $(ARRAYRX)/$(CELL)_rx.spice $(CELL)_rx \
+	    $(ARRAYRX)/$(CELL)_rx.log $(ARRAYRX)/$(CELL)_rx_report.txt
+
+$(ARRAYRX)/$(CELL)_rx.log: $(CELLGDS) kitrel/meshdrop.py
+	@mkdir -p $(@D)
+	cd $(@D) && rm -f $(CELL)_rx* && printf '%s\n' $(RXMAGIC) > $(CELL)_rx.tcl \
+	    && start=$$(date +%s) \
+	    && { magic -dnull -noconsole -rcfile $(MAGICRC) $(CELL)_rx.tcl > $(CELL)_rx_magic.log 2>&1 \
+	         || { tail -30 $(CELL)_rx_magic.log; exit 1; }; } \
+	    && test -s $(CELL)_rx.spice \
+	    && echo "Extraction $$(($$(date +%s) - start)) s" > $(CELL)_rx.time
+	$(PYTHON) -m kitrel.meshdrop deck $(@D)/$(CELL)_rx.spice $(CELL)_rx $(@D)/$(CELL)_rx.sp \
+	    --library $(RXLIB) --bias $(RXBIAS) $(RXPORTS:%='--port=%')
+	cd $(@D) && start=$$(date +%s) \
+	    && { ngspice -b $(CELL)_rx.sp > $(CELL)_rx.tmp 2>&1 || { tail -30 $(CELL)_rx.tmp; exit 1; }; } \
+	    && echo "Operating point $$(($$(date +%s) - start)) s" >> $(CELL)_rx.time \
+	    && mv $(CELL)_rx.tmp $(CELL)_rx.log
+
+layout-png: $(CELLGDS) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $(CELLGDS) doc/$(CELL).png --cell $(CELL) --width $(PNGWIDTH)
+	@size=$$(wc -c < doc/$(CELL).png) && echo "doc/$(CELL).png $$((size / 1024)) kB" \
+	    && test $$size -lt 204800
+
+# ------------------------------------------------------------------------------
+# Switching row layout
+# ------------------------------------------------------------------------------
+# One Magic run draws the switching cells and the row, sets the row under the
+# array and its channel, and checks and extracts both. netgen compares each
+# cell, the row and the assembly, and KLayout repeats the DRC on both.
+
+ROW        := $(LAYOUT)/row
+ROWDEPS    := layout/kitrel_row.tcl layout/kitrel_row_lvs.tcl spice/kitrel_row.spice \
+              spice/kitrel_array.spice $(BUILD)/cells/kitrel_core.spice $(LAYOUT)/kitrel_array.done
+ROWCHECKS  := kitrel_switch16 kitrel_switch8 kitrel_switch4 kitrel_switch2 kitrel_switch1 \
+              kitrel_leafload kitrel_row kitrel_rowchannel
+
+row: $(ROW)/kitrel_row.done
+
+$(ROW)/kitrel_row.done: $(ROWDEPS)
+	@mkdir -p $(@D)
+	cd $(@D) && rm -f *.mag *.ext *.xml && CORE_NETLIST=$(abspath $(BUILD)/cells/kitrel_core.spice) \
+	    ARRAY_DIR=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath layout/kitrel_row.tcl) > magic.log 2>&1 || { cat magic.log; exit 1; }
+	cat $(BUILD)/cells/kitrel_core.spice spice/kitrel_array.spice spice/kitrel_row.spice \
+	    > $(@D)/kitrel_row_ref.spice
+	cd $(@D) && PDK_ROOT=$(PDK_ROOT) netgen -batch source $(abspath layout/kitrel_row_lvs.tcl) \
+	    > netgen.log 2>&1
+	cd $(@D) && for gds in kitrel_row kitrel_rowchannel; do \
+	    klayout -b -rd input=$$gds.gds -rd report=$${gds}_klayout.xml -rd thr=1 -rd feol=1 \
+	        -rd beol=1 -rd offgrid=1 -r $(KLAYOUTDRC) > $${gds}_klayout.log 2>&1 || exit 1; done
+	@cd $(@D) && magic=$$(sed -n 's/^DRC errors *//p' kitrel_row_report.txt) \
+	    && test -s kitrel_row_klayout.xml && test -s kitrel_rowchannel_klayout.xml \
+	    && klayout=$$(cat kitrel_row_klayout.xml kitrel_rowchannel_klayout.xml | grep -c '<item>' || true) \
+	    && lvs=match && for cell in $(ROWCHECKS); do \
+	        grep -q 'Circuits match uniquely' $${cell}_lvs.txt \
+	        && ! grep -q 'Property errors' $${cell}_lvs.txt || lvs=mismatch; done \
+	    && sed -n '/^Size/,$$p' kitrel_row_report.txt \
+	    && echo "Magic DRC $$magic, KLayout DRC $$klayout, LVS $$lvs" \
+	    && test "$$magic" = 0 && test "$$klayout" = 0 && test $$lvs = match
+	@touch $@
+
+# ------------------------------------------------------------------------------
+# Clock tree layout
+# ------------------------------------------------------------------------------
+# Same flow as the array, in a directory of its own.
+
+CLOCKTREE     := $(LAYOUT)/clocktree
+CLOCKTREEDEPS := layout/kitrel_clocktree.tcl layout/kitrel_clocktree_lvs.tcl \
+                 spice/kitrel_clocktree.spice $(BUILD)/netlist/kitrel_tree.spice
+
+clocktree: $(CLOCKTREE)/kitrel_clocktree.done
+
+$(CLOCKTREE)/kitrel_clocktree.done: $(CLOCKTREEDEPS)
+	@mkdir -p $(@D)
+	cd $(@D) && rm -f *.mag *.ext kitrel_clocktree.spice kitrel_clocktree.gds kitrel_clocktree_*.txt \
+	    kitrel_clocktree_klayout.xml && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath layout/kitrel_clocktree.tcl) > magic.log 2>&1 || { cat magic.log; exit 1; }
+	cat $(BUILD)/netlist/kitrel_tree.spice spice/kitrel_clocktree.spice > $(@D)/kitrel_clocktree_ref.spice
+	cd $(@D) && PDK_ROOT=$(PDK_ROOT) netgen -batch source $(abspath layout/kitrel_clocktree_lvs.tcl) \
+	    > netgen.log 2>&1
+	cd $(@D) && klayout -b -rd input=kitrel_clocktree.gds -rd report=kitrel_clocktree_klayout.xml \
+	    -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1 -r $(KLAYOUTDRC) > klayout.log 2>&1
+	@cd $(@D) && magic=$$(sed -n 's/^DRC errors *//p' kitrel_clocktree_report.txt) \
+	    && klayout=$$(grep -c '<item>' kitrel_clocktree_klayout.xml || true) \
+	    && if grep -q 'Circuits match uniquely' kitrel_clocktree_lvs.txt \
+	          && ! grep -q 'Property errors' kitrel_clocktree_lvs.txt; then lvs=match; else lvs=mismatch; fi \
+	    && sed -n '/^Stages/,$$p' kitrel_clocktree_report.txt \
+	    && echo "Magic DRC $$magic, KLayout DRC $$klayout, LVS $$lvs" \
+	    && test -n "$$magic" && test "$$magic" = 0 && test "$$klayout" = 0 && test $$lvs = match
+	@touch $@
+
+# ------------------------------------------------------------------------------
+# Core layout
+# ------------------------------------------------------------------------------
+# The tree, the row and the array with its channel, joined and labelled, and
+# compared with the core netlist without its wire estimates.
+
+CORE     := $(LAYOUT)/core
+COREDEPS := layout/kitrel_core.tcl layout/kitrel_core_lvs.tcl $(BUILD)/cells/kitrel_core_drawn.spice \
+            $(ROW)/kitrel_row.done $(CLOCKTREE)/kitrel_clocktree.done
+
+core: $(CORE)/kitrel_core.done
+
+$(CORE)/kitrel_core.done: $(COREDEPS)
+	@mkdir -p $(@D)
+	cd $(@D) && rm -f *.mag *.ext *.xml && ROW_DIR=$(abspath $(ROW)) TREE_DIR=$(abspath $(CLOCKTREE)) \
+	    ARRAY_DIR=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath layout/kitrel_core.tcl) > magic.log 2>&1 || { cat magic.log; exit 1; }
+	cp $(BUILD)/cells/kitrel_core_drawn.spice $(@D)/kitrel_core_ref.spice
+	cd $(@D) && PDK_ROOT=$(PDK_ROOT) netgen -batch source $(abspath layout/kitrel_core_lvs.tcl) \
+	    > netgen.log 2>&1
+	cd $(@D) && klayout -b -rd input=kitrel_core.gds -rd report=kitrel_core_klayout.xml \
+	    -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1 -r $(KLAYOUTDRC) > klayout.log 2>&1
+	@cd $(@D) && magic=$$(sed -n 's/^DRC errors *//p' kitrel_core_report.txt) \
+	    && klayout=$$(grep -c '<item>' kitrel_core_klayout.xml || true) \
+	    && if grep -q 'Circuits match uniquely' kitrel_core_lvs.txt \
+	          && ! grep -q 'Property errors' kitrel_core_lvs.txt; then lvs=match; else lvs=mismatch; fi \
+	    && cat kitrel_core_report.txt \
+	    && echo "Magic DRC $$magic, KLayout DRC $$klayout, LVS $$lvs" \
+	    && test -n "$$magic" && test "$$magic" = 0 && test "$$klayout" = 0 && test $$lvs = match
+	@touch $@
+
+# Outside CI. Extracts the tree with resistance and runs one transient at tt
+# for the leaf skew. ngspice reads no variables in paths, so the deck is copied
+# with them written out.
+
+CLOCKTREERX := $(CLOCKTREE)/rx
+
+clocktree-rx: $(CLOCKTREE)/kitrel_clocktree.done layout/kitrel_clocktree_rx.tcl \
+              benches/blocks/clocktree_rx.sp $(BUILD)/cells/kitrel_core.spice
+	@mkdir -p $(CLOCKTREERX)
+	cd $(CLOCKTREERX) && rm -f *.ext *.sim *.nodes *.spice *.txt *.sp *.log \
+	    && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/kitrel_clocktree_rx.tcl) \
+	    > magic.log 2>&1 || { cat magic.log; exit 1; }
+	sed -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' -e 's|\$$ROOT|$(CURDIR)|g' benches/blocks/clocktree_rx.sp \
+	    > $(CLOCKTREERX)/clocktree_rx.sp
+	cd $(CLOCKTREERX) && ngspice -b clocktree_rx.sp > ngspice.log 2>&1 \
+	    || { tail -30 ngspice.log; exit 1; }
+	@cd $(CLOCKTREERX) && grep -q '^Leaf nets' kitrel_clocktree_rx_report.txt \
+	    && cat kitrel_clocktree_rx_report.txt && grep '^skew' ngspice.log \
+	    && test $$(grep -cE '^skew ckb? (rise|fall) [0-9.e+-]+ ps' ngspice.log) = 4 \
+	    && ! grep -q '^skew failed' ngspice.log
+
+# ------------------------------------------------------------------------------
+# Core with resistance
+# ------------------------------------------------------------------------------
+# Outside CI. The INL sweep (the sign-off's 8 seeds) and the leaf skew run on
+# the core extracted with resistance, at tt. Their figures are recorded in
+# doc/layout.rst together with the mesh drops of array-rx.
+
+CORERC       ?= $(BUILD)/rc
+CORERC_CORES ?= 4
+
+core-rc: all core
+	signoff sim rc/kitrel_rc.toml core --corner tt --out $(CORERC)/core
+	signoff sim rc/kitrel_rc.toml inl --corner tt --samples 8 -j $(CORERC_CORES) \
+	    --out $(CORERC)/inl
+
 # ------------------------------------------------------------------------------
 # Measurement tests
 # ------------------------------------------------------------------------------
@@ -141,7 +328,7 @@ test:
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS       ?=
 
-check: test all
+check: test all core
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $(if $(JOBS),-j $(JOBS)) $$config || exit 1; \

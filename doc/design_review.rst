@@ -163,10 +163,11 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - ff_hot: the data pair moves 0.308 ns after its pass device closes,
        while setup is 1.73 ns.
      - minor
-     - The latch clock delay is to be set so that the data edge sits near
-       the middle of the dump half at every corner. Not mended yet: the
-       switching bench reads 0.226 ns of hold for the one-unit cell of
-       sub-DAC B at ff_hot (signoff/pending).
+     - The latch clock delays gained a long-channel inverter pair (A 1.4 and
+       0.5 um, B 1.5 and 0.7 um), which puts the data edge near the middle
+       of the dump half. The switching bench reads at least 0.65 ns of hold
+       and 0.79 ns of setup over cells 0 and 18 of both sub-DACs at the three
+       corners.
      - ``benches/sine.sp`` (cell 11) and ``benches/blocks/switching.sp``
        (cells 0 and 18 of both sub-DACs), rows ``hold``, ``setup``,
        ``switch_hold`` and ``switch_setup``
@@ -184,32 +185,38 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - The extracted core is probed by schematic names, and under a layout
        fault only nets labelled in the top cell can be probed.
      - minor
-     - Every probed net gets a label in the drawn core.
-     - Comes with the drawn core, which is not finished (signoff/pending)
+     - Every net that a bench probes (leaf clocks 6 to 24, drain nets of
+       cells 11 and 18, nodes c and s of those cells) is labelled in the
+       core's top cell. The extraction names such a net xsa11_c, and a probe
+       of the core inside kitrel_dac is not renamed, so the benches will
+       probe that name once they simulate the extracted core.
+     - ``layout/kitrel_core.tcl`` and the planted layout fault, which runs
+       with LVS failing
    * - R10
      - All 38 drain nets cross the array's centre to reach the switching
        row, with jogs of up to about 133 um.
      - serious
-     - A routing channel with one track per drain net, and A(k) and B(k) in
-       neighbouring column pairs. The array script draws the columns and a
-       first channel of join strips (``make array``: extracted drain
-       wiring 21 to 77 fF a net).
-     - ``make array`` (DRC and LVS of the unit array). The switching row,
-       the rest of the channel and the extracted sine come with the drawn
-       core (signoff/pending)
+     - A routing channel with one met3 track per drain net, dropping on met4
+       to the switching row, and A(k) and B(k) in neighbouring column pairs
+       and in the same slot of the row.
+     - ``make core`` and ``signoff/kitrel_core.toml`` (DRC, LVS and
+       extraction of the core: drain wiring 21 to 88 fF a net)
    * - R11
      - A source mesh fed from left and right leaves an even bow across the
        array.
      - minor
      - The source mesh is fed from the top and bottom edges (16 uV at the
        centre from the array script's strap widths).
-     - The resistive extraction of the drawn core (signoff/pending)
+     - ``make array-rx``: the spread of the source drop over the units is
+       0.034 mV. The drop of 1.05 mV at a unit is mostly its own source
+       contact (signoff/pending)
    * - R12
      - The dummy gate loads of the lighter switching cells have source and
        drain on VSS, so leaf 6 switches 18 to 28 ps after a 16-unit leaf.
      - minor
-     - The dummies are to sit at the real devices' source level. Not mended
-       yet: the switching bench reads 22 to 31 ps of leaf spread
-       (signoff/pending).
+     - The dummies of cells 0 to 3 sit on the cell's own node c, 3 to 5 %
+       narrower than the dump device they stand in for, and each edge leaf
+       carries 9.75 um on VSS, the same charge per edge. The switching bench
+       reads a leaf spread of 3.5 to 4.6 ps at the three corners.
      - ``benches/blocks/switching.sp``, row ``switch_skew`` (at most 5 ps)
        at every corner

@@ -186,3 +186,121 @@ models as the sign-off benches.
        corner.
      - ``make crossed`` (wake at fs_low_cold, SETTLE 24, 13 copies of line
        drive)
+   * - At ff_hot the data pair of cell 0 in sub-DAC B moved 0.22 ns after
+       its pass device closed, under the 0.3 ns hold budget, while the setup
+       at ss_cold still held 1.22 ns (cell 18 of A).
+     - The delay behind the copy of the tree path was two short inverters,
+       so the data edge sat early in the dump half at every corner. B's data
+       moved 50 to 130 ps earlier against its own leaf than A's, so B had the
+       least hold.
+     - The first inverter of each delay has L = 1.4 um (A) or 1.5 um (B) and
+       drives a second one of L = 0.5 or 0.7 um, which adds about 0.4 ns to A
+       and 0.55 ns to B. The delay of these long-channel stages changes little
+       between ff_hot and ss_cold, so the hold gained at ff_hot costs about as
+       much setup at ss_cold. Hold and setup now keep at least 0.65 ns at every
+       corner, and the hold margin of the pins is 0.38 ns at ss_cold.
+     - ``benches/blocks/switching.sp`` and ``benches/blocks/window.sp`` at tt,
+       ss_cold and ff_hot, and scratch decks of the pin window bench with
+       six delay variants
+   * - Leaf 6 (cell 0) switched 8 to 31 ps after the 16-unit leaves, and
+       leaves 7 to 9 up to 29 ps after them.
+     - The dummy gates that pad cells 0 to 3 to the load of a 16-unit cell had
+       source and drain on VSS. Their channels formed from about 0.4 V of gate
+       swing, while the pass and dump devices, with sources near 0.9 V, form
+       theirs only above about 1.3 V.
+     - The dummies sit on the cell's own node c, 3 to 5 % narrower because
+       they stay in triode where the dump device they stand in for is
+       saturated. The spread of the VDD/2 crossings over the 19 real leaves is
+       at most 4.6 ps, and that of the CK and CKB crossing points at most
+       2.1 ps. Two other ties were run and dropped: dummies on VSS at 0.61 of
+       the width matched at tt and ff_hot but left CKB 10 ps early at ss_cold,
+       and dummies on VBN left the falls 10 ps late at ff_hot, where VBN sits
+       0.2 V below node c. The light cells' node c now carries the dummies,
+       which in a scratch run at tt moved the period average at full scale by
+       about 0.3 mV.
+     - ``benches/blocks/switching.sp`` at tt, ss_cold and ff_hot, and scratch
+       runs of it with each kind of dummy
+   * - The switching bench read a setup of 0.66 ns at ss_cold where a run with
+       a 10 ps step reads 0.79 ns, and at tt it read the minimum of node c
+       70 mV high.
+     - Without a step limit the slow approach of the data pair to 90 % of VDD
+       and the short dips of node c fall between time points 60 to 500 ps
+       apart, and the crossings are interpolated across them.
+     - The bench limits the step to 20 ps, which keeps every margin within
+       5 ps of the 10 ps run. The sine bench still runs without a limit.
+     - Scratch runs of the switching bench at ss_cold with limits of 10, 20
+       and 50 ps and without one
+   * - The first pin window search spent about 100 s of every step before
+       its transient started.
+     - ``alterparam`` takes effect only through ``reset``, which reads the
+       circuit and about 375 000 model lines again.
+     - The search rewrites the data source's PWL with ``alter``, which needs
+       no reset.
+     - ``signoff sim signoff/kitrel.toml window --corner tt``
+   * - At the crossed corner ss_low_hot (ss, 1.71 V, 85 C) the pin window bench
+       read a hold margin of 0.293 ns against the 2 ns stated hold, under the
+       0.3 ns that the window must keep.
+     - The long-channel inverter that moves A's data edge into its dump half
+       also delays A's capture, and its delay is largest with slow, hot
+       transistors at low supply (1.68 ns from the CLK fall).
+     - The first inverter of A's delay has L = 1.0 um instead of 1.4 um. A's
+       capture comes 0.17 ns earlier at ss_low_hot, so the hold margin there
+       is 0.46 ns, and the switching hold of A at ff_hot falls from 0.65 to
+       0.56 ns. B's delay is unchanged, because B captures A's word half a
+       cycle later and does not see the pins.
+     - ``make crossed`` (window at the 12 crossed corners), then scratch runs
+       of the window bench at ss_low_hot and ss_cold and of the switching
+       bench at ff_hot with L = 1.0 and 1.1 um
+   * - The first drawn core shorted VDD to VBN.
+     - The met4 strip that brought the tree's VDD rail to the row's VDD strap
+       crossed the met4 strap that carries VBN from the row up to the array's
+       gate mesh.
+     - The VDD join runs on met5 between two via4 stacks. LVS of the core
+       found the short, and Magic's DRC then asked for the via4 cut to be drawn
+       at 1.18 um with its enclosure.
+     - ``make core`` (netgen: ports VDD and VBN electrically shorted)
+   * - The drawn drain nets carry up to 88 fF (AA17 and AA18, about 375 um
+       from the far column to the switching cell), four times the 20 fF
+       that the schematic had estimated.
+     - The estimate took the longest jog within the array alone. The routing
+       channel and the drop to a switching row of 320 um add about 80 um.
+     - Nothing in the circuit. The estimates are gone from the core's
+       netlist, and every bench that includes the core simulates its
+       extracted netlist.
+     - ``make row`` (extracted drain wiring)
+   * - The sine bench's hold and setup of cell 11 were suspected to read
+       wrong, because the switching bench had read its setup 0.13 ns short
+       without a step limit.
+     - Without a step limit the crossings of slow edges are interpolated
+       between time points up to 0.5 ns apart.
+     - Nothing changed. The sine at tt with a 20 ps step limit reads 57.90
+       dBc, a hold of 0.815 ns and a setup of 1.150 ns against 57.71 dBc,
+       0.833 ns and 1.096 ns without one, within 0.2 dB and 60 ps. The limit
+       costs about twice the CPU time (56 against 27 minutes), so the sine
+       keeps the default step and the switching bench keeps its 20 ps.
+     - The sine at tt, once with ``tran 0.5n 705n 0 20p`` from a copy of the
+       sign-off's deck and once as signed off (``signoff sim`` at tt)
+   * - With the drawn core extracted, the switching bench read a hold of
+       0.24 ns at ff_hot and 0.19 ns at the crossed corner ff_high_cold, and
+       the sine read 0.27 ns for cell 11 at ff_hot, against 0.3 ns.
+     - The latch clocks follow a replica of the tree's path whose wire loads
+       are the schematic's estimates (3 to 10 fF a level). The drawn tree
+       carries 7 to 30 fF a level and the drain lines up to 88 fF, so the pass
+       edge comes later than the replica assumes. A later latch clock would
+       restore the hold but would take the pin window's hold margin at
+       ss_low_hot below 0.3 ns.
+     - Not mended yet. The benches of the whole DAC keep the schematic core
+       with its estimates, and ``signoff/pending`` lists the extracted core.
+       The replica's loads must follow the drawn tree, and the pin window
+       must move later to keep its hold margin.
+     - ``signoff sim`` of the switching bench at tt, ss_cold and ff_hot and at
+       the 12 crossed corners, and of the sine at tt, ss_cold and ff_hot,
+       with the core's layout key set
+   * - Extracted with resistance, the leaves of the drawn core spread by
+       26 ps on the CK rise at tt, against 5 ps.
+     - Every row of the tree has met1 rails of 0.48 um over 326 um, fed from
+       one side only (VDD from the left, VSS from the right). The stages far
+       from the feed see the largest drop while the tree switches.
+     - Not mended yet (``signoff/pending``). The tree needs a supply grid fed
+       from both sides.
+     - ``signoff sim rc/kitrel_rc.toml core --corner tt``

@@ -19,6 +19,7 @@ from kitrel.mismatch import Figure, list_table, relative, worst
 GENERATOR = "kitrel/crossed.py"
 
 FIGURE_PAIR  = re.compile(r"(\w+)=(\S+)")
+FIGURE_RANGE = re.compile(r"(\S+?)\.\.(\S+)")
 ROW_LINE     = re.compile(r"row (\w+), ([^:]+)(?:: (.*))?")
 JUDGED       = re.compile(r"\S+ (?:[^(\s]+ )?\([^)]+\) "
                           r"at (?P<where>\w+)"
@@ -111,6 +112,7 @@ class BenchRun:
     folder: Path
     runs: list
     rows: list
+    extracted: tuple = ()
 
 
 # ------------------------------------------------------------------------------
@@ -127,13 +129,18 @@ def parse_figures(text):
         match = FIGURE_PAIR.fullmatch(pair)
         if not match:
             raise MeasurementError(f"not a figure: {pair!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"{match.group(1)}: {match.group(2)!r} is not a number") from None
-        if not np.isfinite(value):
-            raise MeasurementError(f"{match.group(1)} is not finite")
-        values[match.group(1)] = value
+        # a name printed more than once in the run shows as its least..greatest
+        ends = FIGURE_RANGE.fullmatch(match.group(2))
+        numbers = []
+        for part in ends.groups() if ends else (match.group(2),):
+            try:
+                value = float(part)
+            except ValueError:
+                raise MeasurementError(f"{match.group(1)}: {match.group(2)!r} is not a number") from None
+            if not np.isfinite(value):
+                raise MeasurementError(f"{match.group(1)} is not finite")
+            numbers.append(value)
+        values[match.group(1)] = tuple(numbers) if ends else numbers[0]
     return values
 
 
@@ -329,11 +336,27 @@ def gather(folder, log, bench, corners):
         rows.append(Row(name, entry["Row"], entry["Status"], entry["Limit"], entry["Unit"],
                         worst_corner, per_corner))
 
+    for run in runs:
+        for figure in bench.figures:
+            if isinstance(run.values.get(figure.name), tuple):
+                raise MeasurementError(f"{log}: {figure.name} at {run.corner} was printed more than once")
+
     if not bench.figures:
-        printed = [name for run in runs for name in run.values]
+        printed = [name for run in runs for name in run.values
+                   if not isinstance(run.values[name], tuple)]
         bench = replace(bench, figures=tuple(
             Figure(name, name, "", "both", 4) for name in dict.fromkeys(printed)))
-    return BenchRun(bench, Path(folder), runs, rows)
+    return BenchRun(bench, Path(folder), runs, rows, extracted_cells(folder))
+
+
+def extracted_cells(folder):
+    """Cells that the run simulated from their layout: signoff keeps CELL.spice for those
+    and CELL.schematic.spice for the others."""
+    netlists = Path(folder) / "netlists"
+    if not netlists.is_dir():
+        raise MeasurementError(f"{netlists}: no such folder")
+    return tuple(sorted(path.stem for path in netlists.glob("*.spice")
+                        if not path.name.endswith(".schematic.spice")))
 
 
 # ------------------------------------------------------------------------------
@@ -378,9 +401,14 @@ def bench_section(index, bench, result, corners):
 
     bench = result.bench
     failed = [run for run in result.runs if run.failure]
+    source = ("It simulated the extracted layout of "
+              + ", ".join(f"``{cell}``" for cell in result.extracted)
+              + " (capacitance only) and the schematics of the other blocks."
+              if result.extracted else "It simulated the schematics of every block.")
     lines += [textwrap.fill(
         f"The ``{bench.name}`` bench ran once at each of the {len(corners)} corners in "
-        f"``{relative(result.folder)}``. The table below gives the figures of every corner.", 80), ""]
+        f"``{relative(result.folder)}``. {source} The table below gives the figures of every "
+        f"corner.", 80), ""]
 
     header = ["Corner"] + [label(figure) for figure in bench.figures]
     rows = [[run.corner] + [number(run.values[figure.name], figure) if figure.name in run.values
@@ -442,10 +470,10 @@ def document(results, definitions):
         "",
         textwrap.fill(
             "Kitrel is signed off at tt, ss_cold and ff_hot, where slow and fast transistors "
-            "meet the matching ends of supply, temperature and passives. The corners below "
-            "cross them inside the range of 1.71 to 1.89 V and -40 to 85 C. Each block's "
-            "shortest bench runs once at every one of them, on the schematic netlists, outside "
-            "CI. The process names are those of the PDK's model sections, in which fs holds a "
+            "meet the matching ends of supply, temperature and passives. Each block's shortest "
+            "bench also runs once at the crossed corners below, inside the range of 1.71 to "
+            "1.89 V and -40 to 85 C, outside CI. The process names are those of the PDK's "
+            "model sections, in which fs holds a "
             "slow nfet_01v8 and a fast pfet_01v8 and sf the reverse.", 80),
         "",
     ]

@@ -121,6 +121,17 @@ def leaf_skew(time, clocks, vdd, span):
                for group in clocks for edge in ("rise", "fall"))
 
 
+def crossing_skew(time, cks, ckbs, vdd, span):
+    """Worst spread of the points where each leaf's CK and CKB cross.
+
+    The current of a cell moves between its pass and dump devices there.
+    """
+    if len(cks) != len(ckbs):
+        raise MeasurementError("CK and CKB leaves differ in number")
+    differences = [np.asarray(ck) - np.asarray(ckb) + vdd / 2 for ck, ckb in zip(cks, ckbs)]
+    return leaf_skew(time, (differences,), vdd, span)
+
+
 # ------------------------------------------------------------------------------
 # Switching bench
 # ------------------------------------------------------------------------------
@@ -153,8 +164,10 @@ def measure_switching(rundir):
     figures["hold_min_ns"] = min(holds) * 1e9
     figures["setup_min_ns"] = min(setups) * 1e9
 
-    clocks = ([table[name] for name in ck_names], [table[name] for name in ckb_names])
-    figures["skew_ps"] = leaf_skew(time, clocks, vdd, span) * 1e12
+    cks = [table[name] for name in ck_names]
+    ckbs = [table[name] for name in ckb_names]
+    figures["skew_ps"] = leaf_skew(time, (cks, ckbs), vdd, span) * 1e12
+    figures["skew_crossing_ps"] = crossing_skew(time, cks, ckbs, vdd, span) * 1e12
 
     # headroom of cell 18 through the crossings
     inside = (time >= span[0]) & (time <= span[1])

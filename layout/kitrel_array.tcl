@@ -232,11 +232,17 @@ for {set i 0} {$i < $columns + 2} {incr i} {
 # Drain tracks
 # ------------------------------------------------------------------------------
 # A spare's track stops at the bottom bus and is tied to VSS there, as the
-# spare unit is in kitrel_core.
+# spare unit is in kitrel_core. Every other track ends just below its net's
+# channel track.
 
 set tracks_top [expr {$array_y + ($rows + 1) * $pitch_y}]
 set spare_y    [expr {$bus_bottom + 1.3}]
 set half       [expr {$track_width / 2}]
+
+proc join_y {net} {
+    global nets channel_y join_pitch
+    return [expr {$channel_y + [lsearch -exact $nets $net] * $join_pitch}]
+}
 
 for {set c 0} {$c < $columns} {incr c} {
     foreach net $tracks($c) {
@@ -248,7 +254,7 @@ for {set c 0} {$c < $columns} {incr c} {
             rect metal3 [expr {$x - 0.3}] [expr {$spare_y - 0.1}] [expr {$x + 0.3}] [expr {$spare_y + 0.9}]
             rect via3   [expr {$x - 0.16}] [expr {$spare_y + 0.5}] [expr {$x + 0.16}] [expr {$spare_y + 0.82}]
         } else {
-            rect metal2 [expr {$x - $half}] 0 [expr {$x + $half}] $tracks_top
+            rect metal2 [expr {$x - $half}] [expr {[join_y $net] - 0.05}] [expr {$x + $half}] $tracks_top
         }
     }
     for {set r 0} {$r < $rows} {incr r} {
@@ -277,14 +283,67 @@ foreach net $nets {
     incr n
 }
 
-# drain pins in column order
+# drain pins in column order, at the foot of each track
 for {set c 0} {$c < $columns} {incr c} {
     foreach net $tracks($c) {
         if {[string match *spare $net]} continue
         set x [track_x [expr {$c + 1}] $position($c,$net)]
-        pin $net metal2 [expr {$x - $half}] 0 [expr {$x + $half}] 0.6
+        set y [expr {[join_y $net] - 0.05}]
+        pin $net metal2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + 0.6}]
     }
 }
+
+# ------------------------------------------------------------------------------
+# Routing channel
+# ------------------------------------------------------------------------------
+# kitrel_channel shares the array's origin. It runs each net's channel track
+# (the join above, or a new strip for a one-column net) on to the met4 drain
+# line of its switching cell and drops it to the switching row, which lies
+# row_gap below the array's origin. The row has a 10 um slot pitch, holds
+# cell k in slot k + 6 and is centred under the array, so slot 0 starts
+# row_offset left of the array's origin. A(k) takes its line drain_line from
+# the slot's left edge and B(k) as far from its right edge.
+#
+# AA17 is the longest drain net: 297 um of met2 track and met3 join in the
+# array, 30 um of channel track and met4 drop, and 47 um of met4 line and via
+# stack in the row, about 375 um in all. Extracted with the row (make row), it
+# carries 88 fF of wiring capacitance, as does AA18, against the 20 fF that
+# the core netlist estimates for every drain net.
+
+set row_offset   75.0
+set row_gap      1.0
+set slot_pitch   10.0
+set slot_first   6
+set drain_line   0.7
+set line_half    0.3
+
+proc drain_x {net} {
+    global row_offset slot_pitch slot_first drain_line
+    set k    [string range $net 2 end]
+    set left [expr {($k + $slot_first) * $slot_pitch - $row_offset}]
+    if {[string index $net 1] eq "A"} { return [expr {$left + $drain_line}] }
+    return [expr {$left + $slot_pitch - $drain_line}]
+}
+
+load kitrel_channel
+foreach net $nets {
+    set y  [join_y $net]
+    set xs [lsort -real $xtrack($net)]
+    set x  [drain_x $net]
+    set x1 [expr {min([lindex $xs 0] - 0.2, $x - 0.3)}]
+    set x2 [expr {max([lindex $xs end] + 0.2, $x + 0.3)}]
+    rect metal3 $x1 $y $x2 [expr {$y + $join_width}]
+    if {[llength $xs] < 2} {
+        set t [lindex $xs 0]
+        rect metal2 [expr {$t - $half}] [expr {$y - 0.05}] [expr {$t + $half}] [expr {$y + 0.45}]
+        rect via2   [expr {$t - 0.14}] [expr {$y + 0.06}] [expr {$t + 0.14}] [expr {$y + 0.34}]
+    }
+    rect via3 [expr {$x - 0.16}] [expr {$y + 0.04}] [expr {$x + 0.16}] [expr {$y + 0.36}]
+    rect metal4 [expr {$x - $line_half}] [expr {-$row_gap}] [expr {$x + $line_half}] [expr {$y + $join_width}]
+    pin $net metal4 [expr {$x - $line_half}] [expr {-$row_gap}] [expr {$x + $line_half}] [expr {0.6 - $row_gap}]
+    set channel_length($net) [expr {$x2 - $x1 + $y + $join_width + $row_gap}]
+}
+load kitrel_array
 
 # ------------------------------------------------------------------------------
 # Gate mesh
@@ -349,7 +408,7 @@ select top cell
 set bbox [box values]
 set width  [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
 set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
-writeall force kitrel_array_unit kitrel_array_dummy kitrel_array
+writeall force kitrel_array_unit kitrel_array_dummy kitrel_array kitrel_channel
 
 # Each cell is checked on its own and the array for the interactions, since
 # the array's error list leaves out what lies wholly inside a subcell.
@@ -357,7 +416,7 @@ drc euclidean on
 drc style drc(full)
 set errors 0
 set drc_log [open kitrel_array_drc.txt w]
-foreach cell [list kitrel_array_unit kitrel_array_dummy kitrel_array] {
+foreach cell [list kitrel_array_unit kitrel_array_dummy kitrel_channel kitrel_array] {
     load $cell
     select top cell
     drc check
@@ -384,12 +443,18 @@ foreach net $nets {
     set y  [expr {$channel_y + [lsearch -exact $nets $net] * $join_pitch}]
     set length [expr {[llength $xs] * ($tracks_top - $y) + [lindex $xs end] - [lindex $xs 0]}]
     if {$length > $longest} { set longest $length; set longest_net $net }
+    set routed [expr {[llength $xs] * ($tracks_top - $y) + $channel_length($net)}]
+    if {![info exists longest_routed] || $routed > $longest_routed} {
+        set longest_routed $routed
+        set longest_routed_net $net
+    }
 }
 
 puts $report "\nSize            [format %.2f $width] x [format %.2f $height] um"
 puts $report "Source drop     [format %.1f [expr {$drop * 1e6}]] uV at the centre of a column"
 puts $report "Drain track     [format %.1f [expr {$tracks_top}]] um from the top unit row to the pins"
 puts $report "Longest net     $longest_net, [format %.1f $longest] um of track and join"
+puts $report "To the row      $longest_routed_net, [format %.1f $longest_routed] um with the channel"
 puts $report "DRC errors      $errors"
 close $report
 

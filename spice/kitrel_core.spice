@@ -55,7 +55,9 @@ xu1  D G VSS VSS kitrel_unit
 * ------------------------------------------------------------------------------
 * Resampling tree
 * ------------------------------------------------------------------------------
-* Five levels of kitrel_tree stages from RCK and RCKB to 32 leaves.
+* Five levels of kitrel_tree stages from RCK and RCKB to 32 leaves. The wire
+* estimates (cw) stand in for the drawn core's wiring in the benches of the
+* whole DAC. The drawn core is compared with this netlist without them.
 
 .subckt kitrel_branch4 CKI CKBI CK0 CKB0 CK1 CKB1 VDD VSS
 xs CKI CKBI ck ckb VDD VSS kitrel_tree
@@ -90,9 +92,11 @@ xb1 ck ckb CK8 CKB8 CK9 CKB9 CK10 CKB10 CK11 CKB11 CK12 CKB12 CK13 CKB13 CK14 CK
 .ends
 
 * edge leaf: gate load of one cell pair
+* A gate on VSS inverts over more of the swing than the pair's devices, whose
+* source sits near 0.9 V, so 9.75 um on VSS carries the charge per edge of 16 um.
 .subckt kitrel_leafload CK CKB VSS
-xmk VSS CK VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
-xmb VSS CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
+xmk VSS CK VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.75 nf=1 ad=2.83 as=2.83 pd=20.08 ps=20.08 nrd=0.030 nrs=0.030 sa=0 sb=0 sd=0
+xmb VSS CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.75 nf=1 ad=2.83 as=2.83 pd=20.08 ps=20.08 nrd=0.030 nrs=0.030 sa=0 sb=0 sd=0
 .ends
 
 * ------------------------------------------------------------------------------

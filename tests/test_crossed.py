@@ -31,6 +31,8 @@ def write_run(root, bench, lines, values, trailer=True):
     """
     folder = root / bench
     (folder / "spec").mkdir(parents=True)
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "kitrel_bias.schematic.spice").write_text("* schematic\n")
     rows = ["row,where,value,unit,netlist"]
     rows += [f"{row},{corner},{value},ns,schematic"
              for row, by_corner in values.items() for corner, value in by_corner.items()]
@@ -273,3 +275,53 @@ def test_garbled_run_writes_nothing(tmp_path):
     assert main([str(tmp_path), "bias", "--config", CONFIG, "--corners", "sf_low_cold,sf_low_hot",
                  "--output", str(output)]) == 1
     assert not output.exists()
+
+
+# ------------------------------------------------------------------------------
+# Figures printed more than once
+# ------------------------------------------------------------------------------
+
+def test_range_of_an_unlisted_figure_is_kept_apart(tmp_path):
+    lines = [bias_line(corner, tau).replace("vdd_end=1.8", "kick=0.081..0.092")
+             for corner, tau in zip(CORNERS, [14.5, 18.0, 19.2])]
+    lines.append("row bias_tau, met on the schematic: 19.2 ns (at most 20) at fs_high_hot; "
+                 "3 values from 14.5 to 19.2")
+    folder = write_run(tmp_path, "bias", lines, {"bias_tau": dict(zip(CORNERS, [14.5, 18.0, 19.2]))})
+    result = gather(folder, tmp_path / "bias.log", BIAS, CORNERS)
+    assert result.runs[0].values["kick"] == (0.081, 0.092)
+    assert result.runs[2].values["tau_vbn_ns"] == 19.2
+
+
+def test_range_of_a_listed_figure_fails(tmp_path):
+    lines = [bias_line(corner, tau) for corner, tau in zip(CORNERS, ["14.5..14.9", 18.0, 19.2])]
+    lines.append("row bias_tau, met on the schematic: 19.2 ns (at most 20) at fs_high_hot; "
+                 "3 values from 14.5 to 19.2")
+    folder = write_run(tmp_path, "bias", lines, {"bias_tau": dict(zip(CORNERS, [14.5, 18.0, 19.2]))})
+    with pytest.raises(MeasurementError, match="printed more than once"):
+        gather(folder, tmp_path / "bias.log", BIAS, CORNERS)
+
+
+# ------------------------------------------------------------------------------
+# Netlists of the run
+# ------------------------------------------------------------------------------
+
+def test_extracted_cell_is_named_in_the_document(tmp_path):
+    folder = bias_run(tmp_path, [14.5, 18.0, 19.2], "row bias_tau, met on the schematic: "
+                      "19.2 ns (at most 20) at fs_high_hot; 3 values from 14.5 to 19.2")
+    (folder / "netlists" / "kitrel_core.spice").write_text("* extracted\n")
+    result = gather(folder, tmp_path / "bias.log", BIAS, CORNERS)
+    assert result.extracted == ("kitrel_core",)
+
+
+def test_schematic_only_run_names_no_layout(tmp_path):
+    folder = bias_run(tmp_path, [14.5, 18.0, 19.2], "row bias_tau, met on the schematic: "
+                      "19.2 ns (at most 20) at fs_high_hot; 3 values from 14.5 to 19.2")
+    assert gather(folder, tmp_path / "bias.log", BIAS, CORNERS).extracted == ()
+
+
+def test_run_without_netlists_fails(tmp_path):
+    folder = bias_run(tmp_path, [14.5, 18.0, 19.2], "row bias_tau, met on the schematic: "
+                      "19.2 ns (at most 20) at fs_high_hot; 3 values from 14.5 to 19.2")
+    shutil.rmtree(folder / "netlists")
+    with pytest.raises(MeasurementError, match="no such folder"):
+        gather(folder, tmp_path / "bias.log", BIAS, CORNERS)

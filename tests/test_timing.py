@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kitrel import MeasurementError
-from kitrel.timing import CELLS, LEAVES, data_margins, edge_skew, leaf_skew, main
+from kitrel.timing import CELLS, LEAVES, crossing_skew, data_margins, edge_skew, leaf_skew, main
 
 VDD    = 1.8
 PERIOD = 5e-9
@@ -112,6 +112,22 @@ def test_skew_takes_the_worse_group():
     assert leaf_skew(time, (ckb, ck), VDD, (2e-9, 40e-9)) == pytest.approx(9e-12, abs=0.3e-12)
 
 
+def ramp_clock(time, delay, rising_first=True):
+    """Clock with 40 ps linear edges, first edge at delay."""
+    edges = delay + np.arange(16) * PERIOD / 2
+    return toggles(time, edges, start_high=not rising_first, ramp=40e-12)
+
+
+def test_crossing_skew_is_the_mean_of_ck_and_ckb_shifts():
+    time = np.linspace(0, 40e-9, 400001)
+    cks = [ramp_clock(time, 0.5e-9), ramp_clock(time, 0.5e-9 + 6e-12)]
+    ckbs = [ramp_clock(time, 0.5e-9, False), ramp_clock(time, 0.5e-9 + 2e-12, False)]
+    assert crossing_skew(time, cks, ckbs, VDD, (2e-9, 40e-9)) == pytest.approx(4e-12, abs=0.3e-12)
+    assert crossing_skew(time, cks[::-1], ckbs[::-1], VDD, (2e-9, 40e-9)) == \
+        pytest.approx(4e-12, abs=0.3e-12)
+    assert leaf_skew(time, (cks, ckbs), VDD, (2e-9, 40e-9)) == pytest.approx(6e-12, abs=0.3e-12)
+
+
 def test_stopped_leaf_fails():
     time = np.linspace(0, 40e-9, 40001)
     clocks = [square(time, 0.5e-9), np.zeros_like(time)]
@@ -173,6 +189,7 @@ def test_switching_figures(tmp_path, capsys):
     assert values["setup_min_ns"] == pytest.approx(2.5 - 0.5 - 0.1 - 0.045, abs=0.003)
     assert values["setup_a0_ns"] == pytest.approx(2.5 - 0.5 - 0.1 - 0.045 + 0.020, abs=0.003)
     assert values["skew_ps"] == pytest.approx(20, abs=1.5)
+    assert values["skew_crossing_ps"] == pytest.approx(20, abs=1.5)
     assert values["c_min_mv"] == pytest.approx(600, abs=1)
     assert values["cascode_vds_min_mv"] == pytest.approx(150, abs=1)
     assert values["s_min_mv"] == pytest.approx(900, abs=1)

@@ -59,14 +59,14 @@ C {lab_pin.sym} 1320 230 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1320 200 0 0 {name=l28 lab=VSS}
 T {trickle: about 2.5 % of 8 units} 1360 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=MXP W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 1820 170 0 0 {name=l29 lab=C}
 C {lab_pin.sym} 1780 200 0 0 {name=l30 lab=CKP}
-C {lab_pin.sym} 1820 230 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 1820 230 0 0 {name=l31 lab=C}
 C {lab_pin.sym} 1820 200 0 0 {name=l32 lab=VSS}
-T {dummy gate: leaf load equals a 16-unit cell} 1860 240 0 0 0.2 0.2 {}
+T {dummy gate on C: 16-unit leaf timing} 1860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=MXD W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l33 lab=VSS}
+C {lab_pin.sym} 320 370 0 0 {name=l33 lab=C}
 C {lab_pin.sym} 280 400 0 0 {name=l34 lab=CKD}
-C {lab_pin.sym} 320 430 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 320 430 0 0 {name=l35 lab=C}
 C {lab_pin.sym} 320 400 0 0 {name=l36 lab=VSS}
-T {dummy gate: leaf load equals a 16-unit cell} 360 440 0 0 0.2 0.2 {}
+T {dummy gate on C: 16-unit leaf timing} 360 440 0 0 0.2 0.2 {}

@@ -1,0 +1,166 @@
+.. ------------------------------------------------------------------------------
+.. layout.rst  ---  drawn core, its checks and its extraction
+.. ------------------------------------------------------------------------------
+
+======================
+Kitrel core layout
+======================
+
+1. Floorplan
+============
+
+``kitrel_core`` is drawn by four Magic scripts, each run by make, from the
+kit's device generators and straight strips. The clock tree lies at the
+bottom, the switching row above it and the unit array with its routing
+channel on top.
+
+.. image:: kitrel_core.png
+   :width: 100 %
+
+The sizes below come from the scripts' own reports (``make core``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Part
+     - Size (um)
+     - Contents
+   * - Unit array (``layout/kitrel_array.tcl``)
+     - 172.8 x 104.7
+     - 32 x 16 units in a ring of dummies, columns A B B A, each 16-unit
+       cell in the top half of one column and the bottom half of its mirror,
+       met4 source straps fed from buses at the top and bottom edges, met3
+       gate rows
+   * - Routing channel (same script)
+     - 172.8 x 31
+     - one met3 track a drain net (38), joining a cell's two halves and
+       dropping on met4 to its switching cell
+   * - Switching row (``layout/kitrel_row.tcl``)
+     - 320.0 x 53.2
+     - 32 slots of 10 um, A(k) and B(k) stacked in slot k + 6, edge-leaf
+       loads in slots 0 to 5 and 25 to 31, met3 buses with met4 straps
+   * - Clock tree (``layout/kitrel_clocktree.tcl``)
+     - 326.0 x 49.5
+     - 62 stages in five rows, each at the midpoint of its leaves, equal
+       wire lengths at each level (82, 42, 22, 12 and 7 um)
+   * - Core (``layout/kitrel_core.tcl``)
+     - 326.0 x 209.3
+     - the three parts joined, every port and every probed inner net
+       labelled in the top cell
+
+The core takes 0.068 mm², over the plan's 0.05 mm² allocation for the core,
+because the switching row needs 10 um a leaf and sets the width.
+
+2. Checks
+=========
+
+``make core`` draws the four parts, checks each with Magic's full DRC, the
+kit's KLayout deck and netgen, and writes the core's GDS. CI runs it, and the
+sign-off configuration ``signoff/kitrel_core.toml`` (kind analog) repeats DRC,
+LVS and extraction on that GDS and holds one row on the core alone, the leaf
+skew of ``benches/blocks/core.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Result of ``make core``
+   * - Magic DRC, full rules
+     - 0 errors in each part and in the flattened core
+   * - KLayout DRC, kit deck
+     - 0 errors
+   * - netgen LVS against the core netlist without wire estimates
+     - circuits match uniquely, no property errors
+
+The planted layout fault ``tests/faults/array_dummy_drain_open.patch`` leaves
+the drain of every dummy in the ring open. The sign-off's LVS of the core
+catches it.
+
+3. Extraction
+=============
+
+The sign-off's extraction of the core (capacitance only) adds 5.62 pF of
+wiring. The drain nets carry 21 to 88 fF each, the longest being AA17 and
+AA18 at about 375 um from the far column to the switching cell, against the
+20 fF that the core's netlist estimates for every drain net. The leaf clocks
+carry 1.7 fF of wire each and the tree's levels 7 to 30 fF.
+
+The row ``core_skew`` of ``signoff/kitrel_core.toml`` runs
+``benches/blocks/core.sp`` on the extracted core: the core alone at code 128,
+VBN from a diode-connected unit, RCK and RCKB from kit inverters, and the
+on-chip loads. It reads the spread of the mid-supply crossings of CK and CKB
+over the 19 real leaves.
+
+The benches of the whole DAC (``signoff/kitrel.toml``) still simulate the
+core's schematic with its wire estimates, and ``signoff/pending`` says why.
+The extracted core was run once in each of them outside CI, with the results
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Run
+     - Result with the extracted core
+   * - ``switching`` at tt, ss_cold and ff_hot
+     - least hold 0.31, 0.41 and 0.24 ns (under 0.3 ns at ff_hot), setup at
+       least 1.04 ns, leaf spread 3.6 to 4.6 ps
+   * - ``switching`` at the 12 crossed corners (``doc/crossed.rst``)
+     - hold of A's cells 0.19 to 0.45 ns, under 0.3 ns at 5 corners
+       (0.19 ns at ff_high_cold), setup at least 1.0 ns, leaf spread up to
+       5.8 ps (sf_low_cold). The schematic reads at least 0.56 ns of hold
+       at tt, ss_cold and ff_hot, because the drawn tree and drain lines are
+       slower than the estimates that the latch clock's replica path was
+       matched to.
+   * - ``sine`` at tt, ss_cold and ff_hot
+     - SFDR 57.44, 58.47 and 57.36 dBc, power 12.39 mW at tt, NRZ error
+       3.2 to 3.3 LSB, B's half 1.1 % below A's, hold of cell 11 0.32, 0.33
+       and 0.27 ns (under 0.3 ns at ff_hot), 33 to 35 CPU minutes a corner
+       against 27 for the schematic
+
+4. Resistive extraction
+=======================
+
+Two make targets extract with resistance, outside CI. ``make array-rx``
+(``CELL=kitrel_core`` for the core) solves one operating point with every
+drain at 1.0 V and VBN at 0.9211 V, which gives 10 uA a unit, and reads the
+source and gate drops at each unit. ``make core-rc`` runs the core bench and
+the INL sweep of the sign-off's 8 seeds on the core extracted with
+resistance (``rc/kitrel_rc.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Run
+   * - Source drop at a unit, worst
+     - 1.049 mV
+     - ``make array-rx``, tt
+   * - Of which the unit's own source contact and diffusion
+     - about 0.95 mV
+     - split by two resistor-only runs of the same netlist
+   * - Spread of the source drop over the units
+     - 0.034 mV
+     - ``make array-rx``, tt
+   * - Gate drop (VBN)
+     - 0.000 mV
+     - ``make array-rx``, tt (no DC gate current)
+   * - Spread of the unit currents over the 38 drain nets
+     - 0.011 % (array), 0.35 % on the one-unit cell in the core
+     - ``make array-rx`` and ``make array-rx CELL=kitrel_core``
+   * - Leaf skew, CK and CKB, 19 real leaves
+     - 26.2 ps rise, 11.7 ps fall
+     - ``signoff sim rc/kitrel_rc.toml core --corner tt``
+
+The leaf skew with resistance misses the 5 ps budget by five times. Each row
+of the tree has met1 rails of 0.48 um over 326 um, about 85 ohm end to end,
+with VDD fed only from the left and VSS only from the right, so the stages
+far from the feed switch later. Capacitance alone cannot show it. The source
+drop of 1.05 mV is over the 0.1 mV budget, but 0.95 mV of it is each unit's
+own source contact, equal in every unit. It lowers every unit by about
+0.65 % against a bias replica without that resistance and leaves the units
+matched within 0.034 mV. Both stand in ``signoff/pending``.

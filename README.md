@@ -42,12 +42,14 @@ which runs in d_cosim beside it.
 ## 2 Results
 
 The tables below give each row with its limit and the worst figure over the
-corners or seeds that the row holds. Every figure comes from ngspice on the
-schematic netlists (transistors, with estimated wire loads). The unit array is
-drawn but the core is not, so no figure comes from an extracted layout yet, and
-the model is not built. The figures come from a clean-clone `.ci/run` of this
-design with an empty HOME (`build/signoff/kitrel/spec/values.csv` and each
-bench's `post.log`), which ended SIGNOFF OPEN.
+corners or seeds that the row holds. The figures of the whole DAC come from
+ngspice on the schematic netlists (transistors, with estimated wire loads).
+The core is drawn and checked, and its own row comes from its extracted
+layout, but the benches of the whole DAC do not simulate the extracted core
+yet (section 4 and `signoff/pending`). The model is not built. The figures
+come from a clean-clone `.ci/run` of this design with an empty HOME
+(`build/signoff/*/spec/values.csv` and each bench's `post.log`), which ended
+SIGNOFF OPEN.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
@@ -147,7 +149,29 @@ capture path needs at each corner. It needs a hold of 0.73 ns at ff_hot to
 0.63 to 0.89 ns after the fall). Its margins against this window are rows of
 the sign-off and are listed in section 2.
 
-## 4 Use
+## 4 Layout
+
+The core (`kitrel_core`) is drawn by Magic scripts in `layout/`, run by
+`make core`: the unit array with its dummy ring and routing channel, the row of
+38 switching cells and 13 edge-leaf loads, and the 62-stage clock tree, 326 x
+209 um in all. Magic and KLayout find no DRC error and netgen matches it to the
+core's netlist without wire estimates. `signoff/kitrel_core.toml` repeats DRC,
+LVS and extraction and holds the row `core_skew` on the extracted core alone.
+The planted layout fault (a dummy tile whose drain tie is left out) is caught
+by its LVS. `doc/layout.rst` gives the floorplan, the checks and what the
+extraction showed.
+
+![kitrel_core layout](doc/kitrel_core.png)
+
+The benches of the whole DAC still simulate the core's schematic. Run with the
+extracted core outside CI, the switching bench reads a hold of 0.24 ns at
+ff_hot (0.19 ns at a crossed corner) against 0.3 ns, because the drawn tree
+is slower than the estimates that the latch clock's replica was matched to,
+and the sine takes 33 to 35 CPU minutes a corner. With resistance the leaf
+skew is 26 ps, because the tree's rails are fed from one side. These stand in
+`signoff/pending`.
+
+## 5 Use
 
 The tools come with the machine: ngspice, xschem, Verilator, Yosys, Magic,
 netgen, KLayout and the sky130A PDK. Python needs numpy and pytest (scipy is not needed by the
@@ -167,13 +191,16 @@ The tests (measurement tests, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages and runs the same command.
 
-The unit array's layout is drawn, checked (Magic and KLayout DRC, netgen LVS)
-and extracted by `make array`, which CI runs too. The crossed corners run
-outside CI. Each block's shortest bench runs at twelve crossings of process,
-supply, temperature and passives, and the figures go to `doc/crossed.rst`.
-That record has not been written for this circuit yet (see
-`signoff/pending`), and the failures that the first crossed runs showed are
-in `doc/failures.rst`:
+The layout targets run by CI are `make array` and `make core` (which `make
+check` builds first). Outside CI, `make array-rx CELL=kitrel_core` and `make
+core-rc` extract with resistance, `make clocktree-rx` runs the tree alone with
+resistance, and `make layout-png CELL=kitrel_core` redraws the picture.
+
+The crossed corners run outside CI too. Each block's shortest bench runs at
+twelve crossings of process, supply, temperature and passives, and the figures
+go to `doc/crossed.rst`. The bias, window and switching benches are recorded
+there. The wake bench has not been run on this circuit (see
+`signoff/pending`):
 
     make crossed
 
@@ -183,17 +210,18 @@ figures with the worst and the mean to `doc/mismatch.rst`:
 
     make mismatch
 
-## 5 Files
+## 6 Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells |
-| `spice/` | kitrel_core and kitrel_dac |
+| `spice/` | kitrel_core and kitrel_dac, and the references of the drawn parts |
 | `rtl/` | Sequencer and its d_cosim wrapper |
 | `benches/` | sine, wake and inl decks; `blocks/` holds block benches |
 | `kitrel/` | Measurement code and stimulus generator |
 | `tests/` | Measurement tests, `cases/` and planted faults in `faults/` |
 | `signoff/` | Configuration, locked limits and the pending list |
-| `doc/` | Design review, design failures, the sequencer and the mismatch survey |
-| `layout/` | Magic script of the unit array and its netgen setup |
+| `doc/` | Design review, design failures, the sequencer, the mismatch survey, crossed corners, layout and its picture |
+| `layout/` | Magic scripts of the array, switching row, clock tree and core, with their netgen setups |
 | `crossed/` | Configuration of the crossed corners |
+| `rc/` | Configuration of the core extracted with resistance |
