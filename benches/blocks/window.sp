@@ -170,7 +170,9 @@ xgb0  dpb0  dnb0  vsrc gates W=0.5
 * ------------------------------------------------------------------------------
 * A capture counts when Q reaches its new level within 1.1 times its reference
 * delay after the CKLA rise and stays there until the next capture. Setup and
-* hold are bisected together over the same runs, from -2.4 to 2.4 ns.
+* hold are bisected together over the same 7 runs, from -2.4 to 2.4 ns, to
+* 37.5 ps. The last passing try is printed, so a margin reads low by that much
+* at most.
 
 .control
 set num_threads=1
@@ -193,7 +195,7 @@ set setup_pin   = 0
 set hold_pin    = 0
 set delay_pin   = 0
 
-repeat 9
+repeat 7
   let middle = (($setup_pass) + ($setup_fail)) / 2
   set setup_try = $&middle
   let middle = (($hold_pass) + ($hold_fail)) / 2
