@@ -48,18 +48,18 @@ The core is drawn and checked, and its own row comes from its extracted
 layout, but the benches of the whole DAC do not simulate the extracted core
 yet (section 4 and `signoff/pending`). The model is not built. The figures
 come from a clean-clone `.ci/run` of this design with an empty HOME
-(`build/signoff/*/spec/values.csv` and each bench's `post.log`), which ended
-SIGNOFF OPEN.
+(`build/signoff/*/spec/values.csv` and each bench's `post.log`). The DAC's
+configuration ended SIGNOFF OPEN and the core's SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| sfdr_tt, SFDR at typical | at least 45 dBc | 57.32 dBc | tt | schematic |
-| sfdr, SFDR at every corner | at least 45 dBc | 57.32 dBc (57.44 at ss_cold, 57.38 at ff_hot) | tt | schematic |
-| power, active power | at most 22 mW | 11.89 mW | tt | schematic |
+| sfdr_tt, SFDR at typical | at least 45 dBc | 57.78 dBc | tt | schematic |
+| sfdr, SFDR at every corner | at least 45 dBc | 57.78 dBc (58.03 at ss_cold, 57.93 at ff_hot) | tt | schematic |
+| power, active power | at most 22 mW | 11.69 mW | tt | schematic |
 | wake_tt, wake-up at typical | at most 500 ns | 177.5 ns | tt | schematic |
 | wake, wake-up at every corner | at most 500 ns | 177.5 ns | ss_cold | schematic |
 | wake_200 (stretch) | at most 200 ns | 177.5 ns, met | ss_cold | schematic |
-| ipd, power-down current | at most 20 uA | 12.6 uA (tt and ss_cold read the 0.1 uA bound) | ff_hot | schematic |
+| ipd, power-down current | at most 20 uA | 12.5 uA (tt and ss_cold read the 0.1 uA bound) | ff_hot | schematic |
 | inl, 8 seeds | at most 1 LSB | 0.153 LSB | tt | schematic |
 | dnl, 8 seeds | at most 0.5 LSB | 0.121 LSB | tt | schematic |
 | sfdr_model, model to Nyquist | at least 48 dBc | not built | | model |
@@ -72,19 +72,20 @@ corner unless a corner is named.
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
 | bias_tau, VBN recovery time constant | at most 20 ns | 16.4 ns | ff_hot | schematic |
-| bias_vbn_settle, VBN within 0.3 mV | at most 150 ns | 106.4 ns | ff_hot | schematic |
+| bias_vbn_settle, VBN within 0.3 mV | at most 150 ns | 109.2 ns | ss_cold | schematic |
 | bias_vcas_settle, VCAS within 1 % | at most 75 ns | 46.4 ns | ss_cold | schematic |
 | resampling_runs, leaf CK edges a period after a real wake | exactly 1 | 1 | every corner | schematic |
-| wake_excursion, outside the mute and host codes | at most 1 LSB | 0.51 LSB | ss_cold | schematic |
+| wake_excursion, outside the mute and host codes | at most 1 LSB | 0.60 LSB | ss_cold | schematic |
 | wake_vbn_settle, VBN within 0.6 mV after any release | at most 160 ns | 112.5 ns | ss_cold | schematic |
-| nrz, half-period error at the best window delay | at most 10 LSB | 2.19 LSB | ss_cold | schematic |
-| hold, cell 11 of both sub-DACs | at least 0.3 ns | 0.308 ns | ff_hot | schematic |
-| setup, cell 11 of both sub-DACs | at least 0.3 ns | 1.146 ns | ss_cold | schematic |
-| window_setup, setup margin at the pins against 1 ns | at least 0.3 ns | 1.63 ns | ff_hot | schematic |
-| window_hold, hold margin at the pins against 2 ns | at least 0.3 ns | 0.80 ns | ss_cold | schematic |
-| switch_hold, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.226 ns, pending | ff_hot | schematic |
-| switch_setup, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 1.127 ns | ss_cold | schematic |
-| switch_skew, spread of the 19 real leaves | at most 5 ps | 30.9 ps, pending | ss_cold | schematic |
+| nrz, half-period error at the best window delay | at most 10 LSB | 2.56 LSB | ss_cold | schematic |
+| hold, cell 11 of both sub-DACs | at least 0.3 ns | 0.562 ns | ff_hot | schematic |
+| setup, cell 11 of both sub-DACs | at least 0.3 ns | 0.775 ns | ss_cold | schematic |
+| window_setup, setup margin at the pins against 1 ns | at least 0.3 ns | 0.99 ns | ff_hot | schematic |
+| window_hold, hold margin at the pins against 2 ns | at least 0.3 ns | 0.48 ns | ss_cold | schematic |
+| switch_hold, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.548 ns | ff_hot | schematic |
+| switch_setup, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.785 ns | ss_cold | schematic |
+| switch_skew, spread of the 19 real leaves | at most 5 ps | 4.58 ps | ss_cold | schematic |
+| core_skew, leaf spread of the core alone (`signoff/kitrel_core.toml`) | at most 5 ps | 4.82 ps (3.79 at tt, 4.04 at ff_hot) | ss_cold | extracted layout (capacitance) |
 
 The `wake` figure is set by the settle count (MUTE falls 165 to 175 ns after
 release). The VBN line itself is within 0.6 mV at most 112.5 ns after a
@@ -97,16 +98,16 @@ Further figures printed by the benches are listed below. They hold no row.
 
 | Figure | Value | Meaning |
 |---|---|---|
-| sine.nrz_error_at_edge_lsb | 6.47 LSB at ss_cold | Half-period error with the windows at the CK edges |
-| sine.nrz_window_delay_ns | 0.16 to 0.20 ns | Window delay that gives the `nrz` figure |
-| sine.half_gain_ratio | 0.997 to 1.001 | Gain of B's half over A's half |
-| sine.cascode_vds_min_mv | 139 mV at ss_cold, 331 mV at tt | Cascode drain-source voltage through the crossings (D7) |
+| sine.nrz_error_at_edge_lsb | 7.10 LSB at ss_cold | Half-period error with the windows at the CK edges |
+| sine.nrz_window_delay_ns | 0.18 to 0.22 ns | Window delay that gives the `nrz` figure |
+| sine.half_gain_ratio | 0.996 to 1.001 | Gain of B's half over A's half |
+| sine.cascode_vds_min_mv | 136 mV at ss_cold, 280 mV at tt | Cascode drain-source voltage through the crossings (D7) |
 | sine.lsb_mv, sine.fullscale_mv | 2.48 mV and 633 mV at tt | Differential LSB and full scale (D8) |
 | bias.power_mw | 0.82 mW at ff_hot | Bias generator alone, over its 0.5 mW allocation |
-| CI time | 44.7 min and 183 CPU min | Whole `.ci/run` on 8 cores with 5 sign-off runs at a time beside other jobs |
+| CI time | 56.0 min and 196.6 CPU min | Whole `.ci/run` on 8 cores with 4 sign-off runs at a time (the default of `.ci/run`); 8 at a time took 42.7 min and 212 CPU min |
 
-The sine bench takes 26 to 29 CPU minutes a corner, over the 25-minute aim
-for one run. About 4 minutes of each whole-DAC run go to subcircuit and
+The sine bench takes about 27 to 29 CPU minutes a corner, over the 25-minute
+aim for one run, and CI takes longer than its 30-minute aim on 8 cores. About 4 minutes of each whole-DAC run go to subcircuit and
 parameter expansion of the kit's models, and the transient keeps ngspice's
 default tolerances, because looser ones moved its figures (reltol 2e-3 moved
 the lowest node c by 150 mV and the hold by 57 ps, and bypass moved the SFDR
@@ -144,10 +145,12 @@ capture outside the window shows in the output.
 | NRZ period of a word at the output | from 0.5 to 1.5 periods after | falling edge of CLK |
 
 The window bench (`benches/blocks/window.sp`) finds the setup and hold that the
-capture path needs at each corner. It needs a hold of 0.73 ns at ff_hot to
-1.20 ns at ss_cold after the CLK fall, and no setup before it (data may arrive
-0.63 to 0.89 ns after the fall). Its margins against this window are rows of
-the sign-off and are listed in section 2.
+capture path needs at each corner. It needs a hold of 1.02 ns at ff_hot to
+1.52 ns at ss_cold after the CLK fall. At ff_hot the data must be there
+0.01 ns before the fall, and at tt and ss_cold it may arrive up to 1.00 and
+1.18 ns after it. Its margins against this window are rows of the sign-off and
+are listed in section 2. At the crossed corners the least hold margin is
+0.46 ns (ss_low_hot, `doc/crossed.rst`).
 
 ## 4 Layout
 
