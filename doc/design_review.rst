@@ -190,8 +190,9 @@ covers each case. Where that bench has not run at every corner yet, the row in
        core's top cell. The extraction names such a net xsa11_c, and a probe
        of the core inside kitrel_dac is not renamed, so the benches will
        probe that name once they simulate the extracted core.
-     - ``layout/kitrel_core.tcl`` and the planted layout fault, which runs
-       with LVS failing
+     - The labels in ``layout/kitrel_core.tcl``. No bench has yet probed
+       them under a layout fault, because the planted fault reruns LVS only
+       and the benches of the whole DAC still simulate the schematic core.
    * - R10
      - All 38 drain nets cross the array's centre to reach the switching
        row, with jogs of up to about 133 um.

@@ -304,3 +304,12 @@ models as the sign-off benches.
      - Not mended yet (``signoff/pending``). The tree needs a supply grid fed
        from both sides.
      - ``signoff sim rc/kitrel_rc.toml core --corner tt``
+   * - With the core's layout key set, the switching bench ran its transient
+       and then stopped at ``wrdata`` with "no such vector
+       xdac.xcore.xsa18.c", and the sine's node c and s figures were missing.
+     - The extraction names a switching cell's inner net xsa18_c, and a probe
+       of the core placed inside kitrel_dac is not renamed to it.
+     - The benches probe the schematic names while they simulate the
+       schematic core. They will probe xsa18_c once the extracted core is in
+       them, and the drawn core labels those nets under that name.
+     - ``make crossed`` (switching at the 12 crossed corners, extracted core)

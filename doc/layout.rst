@@ -27,13 +27,13 @@ The sizes below come from the scripts' own reports (``make core``).
      - Size (um)
      - Contents
    * - Unit array (``layout/kitrel_array.tcl``)
-     - 172.8 x 104.7
+     - 172.8 x 104.7 with its channel
      - 32 x 16 units in a ring of dummies, columns A B B A, each 16-unit
        cell in the top half of one column and the bottom half of its mirror,
        met4 source straps fed from buses at the top and bottom edges, met3
        gate rows
    * - Routing channel (same script)
-     - 172.8 x 31
+     - the lowest 31 um of the array's height
      - one met3 track a drain net (38), joining a cell's two halves and
        dropping on met4 to its switching cell
    * - Switching row (``layout/kitrel_row.tcl``)
@@ -85,7 +85,8 @@ The sign-off's extraction of the core (capacitance only) adds 5.62 pF of
 wiring. The drain nets carry 21 to 88 fF each, the longest being AA17 and
 AA18 at about 375 um from the far column to the switching cell, against the
 20 fF that the core's netlist estimates for every drain net. The leaf clocks
-carry 1.7 fF of wire each and the tree's levels 7 to 30 fF.
+carry 1.7 fF of wire each and the tree's levels 7 to 30 fF (Magic's
+extraction of the tree alone, ``make clocktree-rx``).
 
 The row ``core_skew`` of ``signoff/kitrel_core.toml`` runs
 ``benches/blocks/core.sp`` on the extracted core: the core alone at code 128,
