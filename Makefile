@@ -37,17 +37,13 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 
 CORE_PARTS := kitrel_unit kitrel_tree kitrel_switch16 kitrel_switch8 kitrel_switch4 \
               kitrel_switch2 kitrel_switch1
-CELLS      := $(BUILD)/cells/kitrel_core.spice $(BUILD)/cells/kitrel_core_drawn.spice
+CELLS      := $(BUILD)/cells/kitrel_core.spice
 
 cells: $(CELLS) $(NETLISTS)
 
 $(BUILD)/cells/kitrel_core.spice: $(CORE_PARTS:%=$(BUILD)/netlist/%.spice) spice/kitrel_core.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
-
-# The drawn core is compared with the netlist without its wire estimates.
-$(BUILD)/cells/kitrel_core_drawn.spice: $(BUILD)/cells/kitrel_core.spice
-	sed '/^cw/d' $< > $@
 
 # ------------------------------------------------------------------------------
 # Sequencer logic
@@ -250,7 +246,7 @@ $(CLOCKTREE)/kitrel_clocktree.done: $(CLOCKTREEDEPS)
 # compared with the core netlist without its wire estimates.
 
 CORE     := $(LAYOUT)/core
-COREDEPS := layout/kitrel_core.tcl layout/kitrel_core_lvs.tcl $(BUILD)/cells/kitrel_core_drawn.spice \
+COREDEPS := layout/kitrel_core.tcl layout/kitrel_core_lvs.tcl $(BUILD)/cells/kitrel_core.spice \
             $(ROW)/kitrel_row.done $(CLOCKTREE)/kitrel_clocktree.done
 
 core: $(CORE)/kitrel_core.done
@@ -260,7 +256,7 @@ $(CORE)/kitrel_core.done: $(COREDEPS)
 	cd $(@D) && rm -f *.mag *.ext *.xml && ROW_DIR=$(abspath $(ROW)) TREE_DIR=$(abspath $(CLOCKTREE)) \
 	    ARRAY_DIR=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(abspath layout/kitrel_core.tcl) > magic.log 2>&1 || { cat magic.log; exit 1; }
-	cp $(BUILD)/cells/kitrel_core_drawn.spice $(@D)/kitrel_core_ref.spice
+	cp $(BUILD)/cells/kitrel_core.spice $(@D)/kitrel_core_ref.spice
 	cd $(@D) && PDK_ROOT=$(PDK_ROOT) netgen -batch source $(abspath layout/kitrel_core_lvs.tcl) \
 	    > netgen.log 2>&1
 	cd $(@D) && klayout -b -rd input=kitrel_core.gds -rd report=kitrel_core_klayout.xml \

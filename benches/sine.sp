@@ -78,7 +78,8 @@ xcn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 * Run
 * ------------------------------------------------------------------------------
 * Cell 11 (T7, leaf 17) changes twice a cycle of the tone, so its nodes show
-* the switching margins.
+* the switching margins. The core is its extracted layout, whose inner nodes
+* carry the names of the top cell's labels (xsa11_c for xsa11's node c).
 
 .control
 set num_threads=1
@@ -86,8 +87,8 @@ set wr_singlescale
 set wr_vecnames
 save clk pd outp outn vdd#branch xdac.xcore.ck17 xdac.xcore.ckb17
 + xdac.dpa11 xdac.dna11 xdac.dpb11 xdac.dnb11
-+ xdac.xcore.aa11 xdac.xcore.xsa11.c xdac.xcore.xsa11.s
-+ xdac.xcore.ab11 xdac.xcore.xsb11.c xdac.xcore.xsb11.s
++ xdac.xcore.aa11 xdac.xcore.xsa11_c xdac.xcore.xsa11_s
++ xdac.xcore.ab11 xdac.xcore.xsb11_c xdac.xcore.xsb11_s
 tran 0.5n 705n
 
 let ck = v(xdac.xcore.ck17)
@@ -99,12 +100,12 @@ let dnb = v(xdac.dnb11)
 wrdata sine.txt v(clk) ck v(outp) v(outn) i(vdd) ckb dpa dna dpb dnb
 
 * headroom through the resampling crossings, over the record
-let casa = v(xdac.xcore.xsa11.c) - v(xdac.xcore.aa11)
-let casb = v(xdac.xcore.xsb11.c) - v(xdac.xcore.ab11)
-meas tran c_min_a   min v(xdac.xcore.xsa11.c) from=55n to=695n
-meas tran c_min_b   min v(xdac.xcore.xsb11.c) from=55n to=695n
-meas tran s_min_a   min v(xdac.xcore.xsa11.s) from=55n to=695n
-meas tran s_min_b   min v(xdac.xcore.xsb11.s) from=55n to=695n
+let casa = v(xdac.xcore.xsa11_c) - v(xdac.xcore.aa11)
+let casb = v(xdac.xcore.xsb11_c) - v(xdac.xcore.ab11)
+meas tran c_min_a   min v(xdac.xcore.xsa11_c) from=55n to=695n
+meas tran c_min_b   min v(xdac.xcore.xsb11_c) from=55n to=695n
+meas tran s_min_a   min v(xdac.xcore.xsa11_s) from=55n to=695n
+meas tran s_min_b   min v(xdac.xcore.xsb11_s) from=55n to=695n
 meas tran a_min_a   min v(xdac.xcore.aa11)    from=55n to=695n
 meas tran cas_min_a min casa from=55n to=695n
 meas tran cas_min_b min casb from=55n to=695n

@@ -41,7 +41,8 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - serious
      - Rails are meshes fed from both sides. A resistive extraction of the
        core is recorded by a make target.
-     - Comes with the core's layout, which is not drawn yet (pending)
+     - ``make core-rc`` (the INL sweep and the leaf skew on the core
+       extracted with resistance) and ``make array-rx`` (signoff/pending)
    * - D3
      - A line boost fed from a copy biased by the line itself adds no
        conductance, and wake-up reaches 905 to 1024 ns.
@@ -163,11 +164,12 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - ff_hot: the data pair moves 0.308 ns after its pass device closes,
        while setup is 1.73 ns.
      - minor
-     - The latch clock delays gained a long-channel inverter pair (A 1.4 and
-       0.5 um, B 1.5 and 0.7 um), which puts the data edge near the middle
-       of the dump half. The switching bench reads at least 0.65 ns of hold
-       and 0.79 ns of setup over cells 0 and 18 of both sub-DACs at the three
-       corners.
+     - The latch clock delays gained a long-channel inverter pair (A 1.0 and
+       0.5 um, B 1.5 and 0.7 um), and each flip-flop delays its data by a
+       further pair (0.7 and 0.3 um) after the capture, because the drawn
+       tree's pass edge comes later than the schematic's. With the extracted
+       core the switching bench reads at least 0.40 ns of hold and 0.76 ns
+       of setup over cells 0 and 18 of both sub-DACs at the three corners.
      - ``benches/sine.sp`` (cell 11) and ``benches/blocks/switching.sp``
        (cells 0 and 18 of both sub-DACs), rows ``hold``, ``setup``,
        ``switch_hold`` and ``switch_setup``
@@ -188,11 +190,11 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - Every net that a bench probes (leaf clocks 6 to 24, drain nets of
        cells 11 and 18, nodes c and s of those cells) is labelled in the
        core's top cell. The extraction names such a net xsa11_c, and a probe
-       of the core inside kitrel_dac is not renamed, so the benches will
-       probe that name once they simulate the extracted core.
-     - The labels in ``layout/kitrel_core.tcl``. No bench has yet probed
-       them under a layout fault, because the planted fault reruns LVS only
-       and the benches of the whole DAC still simulate the schematic core.
+       of the core inside kitrel_dac is not renamed, so the benches probe
+       that name.
+     - The labels in ``layout/kitrel_core.tcl``, probed by the sine and
+       switching benches on the extracted core. No bench has probed them
+       under a layout fault, because the planted fault reruns LVS only.
    * - R10
      - All 38 drain nets cross the array's centre to reach the switching
        row, with jogs of up to about 133 um.

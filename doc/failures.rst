@@ -283,19 +283,20 @@ models as the sign-off benches.
    * - With the drawn core extracted, the switching bench read a hold of
        0.24 ns at ff_hot and 0.19 ns at the crossed corner ff_high_cold, and
        the sine read 0.27 ns for cell 11 at ff_hot, against 0.3 ns.
-     - The latch clocks follow a replica of the tree's path whose wire loads
-       are the schematic's estimates (3 to 10 fF a level). The drawn tree
-       carries 7 to 30 fF a level and the drain lines up to 88 fF, so the pass
-       edge comes later than the replica assumes. A later latch clock would
-       restore the hold but would take the pin window's hold margin at
-       ss_low_hot below 0.3 ns.
-     - Not mended yet. The benches of the whole DAC keep the schematic core
-       with its estimates, and ``signoff/pending`` lists the extracted core.
-       The replica's loads must follow the drawn tree, and the pin window
-       must move later to keep its hold margin.
-     - ``signoff sim`` of the switching bench at tt, ss_cold and ff_hot and at
-       the 12 crossed corners, and of the sine at tt, ss_cold and ff_hot,
-       with the core's layout key set
+     - The latch clocks follow a replica of the tree's path that was matched
+       to the schematic's wire estimates (3 to 10 fF a level). The drawn tree
+       carries 9 to 30 fF a level, and its supply grid adds met4 over the
+       lanes, so its leaves fall 1.19 ns after CLK at tt against 0.69 ns on
+       the schematic. A later latch clock would restore the hold but would
+       move the pin window, whose hold margin at ss_cold was 0.48 ns.
+     - Each flip-flop delays its data after the capture by two inverters, the
+       first with L = 0.7 um (about 0.3 ns at tt). The capture and the pin
+       window stay where they were. The wire estimates are gone from the
+       core's netlist, and every bench that includes the core simulates its
+       extracted netlist. The switching bench now reads a hold of at least
+       0.40 ns (ff_hot) and a setup of at least 0.76 ns (ss_cold).
+     - ``signoff sim`` of the switching bench at tt, ss_cold and ff_hot, with
+       the core's layout key set, before and after the delay
    * - Extracted with resistance, the leaves of the drawn core spread by
        26 ps on the CK rise at tt, against 5 ps.
      - Every row of the tree has met1 rails of 0.48 um over 326 um, fed from
@@ -309,7 +310,26 @@ models as the sign-off benches.
        xdac.xcore.xsa18.c", and the sine's node c and s figures were missing.
      - The extraction names a switching cell's inner net xsa18_c, and a probe
        of the core placed inside kitrel_dac is not renamed to it.
-     - The benches probe the schematic names while they simulate the
-       schematic core. They will probe xsa18_c once the extracted core is in
-       them, and the drawn core labels those nets under that name.
+     - The benches probe xsa18_c and xsa11_c, the names of the drawn core's
+       labels, because they simulate the extracted core.
      - ``make crossed`` (switching at the 12 crossed corners, extracted core)
+   * - With the extracted core in every bench of the whole DAC, CI would
+       have needed about 230 CPU minutes, over the 200 that it may take.
+     - The extracted wiring adds 6.1 pF, the flip-flops' data delay adds 152
+       devices, and the sine took 35 to 37 CPU minutes a corner, the wake 23
+       and the switching bench 7 on a loaded machine. A run of a deck by hand
+       without the sign-off's ngspice init (``ngbehavior=hsa``) spends about
+       4 minutes in its operating point, which the sign-off's runs do in
+       about 20 s, so that cost is not the one seen in CI.
+     - The window bench keeps the flip-flops of cell 18 and replaces the
+       other 36, which hold a static word, by the devices on their clock
+       pins: the margins at tt agree to 0.3 ps in a third of the time. The
+       wake bench runs with ``reltol=2e-3``, 30 % less, which left the wake
+       time and the VBN settling within 9 ps and the excursion within 0.002
+       LSB at tt. The switching bench steps at 40 ps in place of 20 ps, a
+       third less, which moved its margins at tt by at most 25 ps and its
+       leaf skew by 0.04 ps. The sine keeps ngspice's tolerances, because
+       ``trtol=10`` saved 23 % but moved its SFDR at tt by 0.66 dB (57.15
+       against 56.49 dBc).
+     - ``signoff sim`` of the window, wake, switching and sine benches at tt,
+       and ngspice on copies of their sign-off decks with each setting

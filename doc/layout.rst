@@ -43,7 +43,9 @@ The sizes below come from the scripts' own reports (``make core``).
    * - Clock tree (``layout/kitrel_clocktree.tcl``)
      - 326.0 x 49.5
      - 62 stages in five rows, each at the midpoint of its leaves, equal
-       wire lengths at each level (82, 42, 22, 12 and 7 um)
+       wire lengths at each level (82, 42, 22, 12 and 7 um), met4 supply
+       stripes over every row, tied to its rails at each slot and fed on met5
+       near both ends
    * - Core (``layout/kitrel_core.tcl``)
      - 326.0 x 209.3
      - the three parts joined, every port and every probed inner net
@@ -71,7 +73,7 @@ skew of ``benches/blocks/core.sp``.
      - 0 errors in each part and in the flattened core
    * - KLayout DRC, kit deck
      - 0 errors
-   * - netgen LVS against the core netlist without wire estimates
+   * - netgen LVS against the core netlist
      - circuits match uniquely, no property errors
 
 The planted layout fault ``tests/faults/array_dummy_drain_open.patch`` leaves
@@ -81,12 +83,13 @@ catches it.
 3. Extraction
 =============
 
-The sign-off's extraction of the core (capacitance only) adds 5.62 pF of
-wiring. The drain nets carry 21 to 88 fF each, the longest being AA17 and
-AA18 at about 375 um from the far column to the switching cell, against the
-20 fF that the core's netlist estimates for every drain net. The leaf clocks
-carry 1.7 fF of wire each and the tree's levels 7 to 30 fF (Magic's
-extraction of the tree alone, ``make clocktree-rx``).
+The sign-off's extraction of the core (capacitance only) adds 6.12 pF of
+wiring. The drain nets carry 43 to 88 fF each, the longest being AA17 and
+AA18 at about 375 um from the far column to the switching cell. The tree's
+levels carry 33, 27, 17, 12 and 9 fF from RCK down, and each leaf about
+12 fF, with the met4 supply grid over the tree's rows included. The schematic
+had estimated 3 to 10 fF a level and 20 fF a drain net, and those estimates
+are gone: every bench that includes the core simulates its extracted netlist.
 
 The row ``core_skew`` of ``signoff/kitrel_core.toml`` runs
 ``benches/blocks/core.sp`` on the extracted core: the core alone at code 128,
@@ -94,10 +97,11 @@ VBN from a diode-connected unit, RCK and RCKB from kit inverters, and the
 on-chip loads. It reads the spread of the mid-supply crossings of CK and CKB
 over the 19 real leaves.
 
-The benches of the whole DAC (``signoff/kitrel.toml``) still simulate the
-core's schematic with its wire estimates, and ``signoff/pending`` says why.
-The extracted core was run once in each of them outside CI, with the results
-below.
+The drawn tree is slower than the schematic. At tt its leaves fall 1.19 ns
+after CLK against 0.69 ns, so each flip-flop delays its data by about 0.3 ns
+after the capture to keep the data edge in the dump half (``doc/failures.rst``).
+The runs below were made with ``signoff sim`` on this circuit before the
+clean-clone CI run, which repeats the first and third.
 
 .. list-table::
    :header-rows: 1
@@ -106,20 +110,16 @@ below.
    * - Run
      - Result with the extracted core
    * - ``switching`` at tt, ss_cold and ff_hot
-     - least hold 0.31, 0.41 and 0.24 ns (under 0.3 ns at ff_hot), setup at
-       least 1.04 ns, leaf spread 3.6 to 4.6 ps
+     - least hold 0.49, 0.62 and 0.40 ns, least setup 1.07, 0.76 and
+       1.27 ns, leaf spread 4.27, 4.03 and 4.45 ps
    * - ``switching`` at the 12 crossed corners (``doc/crossed.rst``)
-     - hold of A's cells 0.19 to 0.45 ns, under 0.3 ns at 5 corners
-       (0.19 ns at ff_high_cold), setup at least 1.0 ns, leaf spread up to
-       5.8 ps (sf_low_cold). The schematic reads at least 0.56 ns of hold
-       at tt, ss_cold and ff_hot, because the drawn tree and drain lines are
-       slower than the estimates that the latch clock's replica path was
-       matched to.
+     - hold at least 0.32 ns (ff_high_cold), setup at least 0.69 ns
+       (ss_low_hot), leaf spread up to 5.83 ps, over 5 ps at sf_low_cold,
+       sf_low_hot, sf_high_hot and fs_low_hot
    * - ``sine`` at tt, ss_cold and ff_hot
-     - SFDR 57.44, 58.47 and 57.36 dBc, power 12.39 mW at tt, NRZ error
-       3.2 to 3.3 LSB, B's half 1.1 % below A's, hold of cell 11 0.32, 0.33
-       and 0.27 ns (under 0.3 ns at ff_hot), 33 to 35 CPU minutes a corner
-       against 27 for the schematic
+     - SFDR 56.49, 57.66 and 57.75 dBc, power 12.58 mW at tt, NRZ error
+       3.1 to 3.2 LSB, hold of cell 11 0.49, 0.65 and 0.42 ns, 35 to 37 CPU
+       minutes a corner
 
 4. Resistive extraction
 =======================

@@ -142,7 +142,7 @@ def measure_switching(rundir):
     data_names = [f"xdac.{side}{dac}{cell}" for _, dac, cell, _ in CELLS
                   for side in ("dp", "dn")]
     node_names = [f"xdac.xcore.{name}" for name in
-                  ("aa18", "xsa18.c", "xsa18.s", "ab18", "xsb18.c", "xsb18.s")]
+                  ("aa18", "xsa18_c", "xsa18_s", "ab18", "xsb18_c", "xsb18_s")]
     table = read_table(Path(rundir) / "switching.txt",
                        ["time", "clk"] + ck_names + ckb_names + data_names + node_names)
     vdd = supply_voltage()
@@ -174,8 +174,8 @@ def measure_switching(rundir):
     nodes = {}
     for dac in ("a", "b"):
         unit = table[f"xdac.xcore.a{dac}18"][inside]
-        common = table[f"xdac.xcore.xs{dac}18.c"][inside]
-        source = table[f"xdac.xcore.xs{dac}18.s"][inside]
+        common = table[f"xdac.xcore.xs{dac}18_c"][inside]
+        source = table[f"xdac.xcore.xs{dac}18_s"][inside]
         nodes[dac] = (common.min(), source.min(), unit.min(), (common - unit).min())
     figures["c_min_mv"] = min(value[0] for value in nodes.values()) * 1e3
     figures["s_min_mv"] = min(value[1] for value in nodes.values()) * 1e3

@@ -25,6 +25,16 @@ set pin_height     0.5
 set strap_width    2.0
 set strap_gap      1.0
 
+# supply grid over the rows, rail-relative stripes and slot-pitch stacks
+set vss_stripe     {-0.8 2.4}
+set vdd_stripe     {5.2 8.3}
+set stack_offset   5.0
+set stack_half     1.2
+set vss_feeds      {44.7 275.3}
+set vdd_feeds      {51.9 268.1}
+set feed_width     4.0
+set via4_offset    0.9
+
 # stage interior
 set inverter_x     2.9
 set drain_offset   0.22
@@ -281,7 +291,7 @@ foreach net {RCK RCKB} offset [list -$lane $lane] {
 # Supply
 # ------------------------------------------------------------------------------
 # Every row carries full-width rails on met1, tied to a met2 strap at each
-# side: VDD on the left, VSS on the right.
+# side (VDD on the left, VSS on the right).
 
 lassign $vdd_strap vdd_left vdd_right
 lassign $vss_strap vss_left vss_right
@@ -298,6 +308,50 @@ for {set row 0} {$row < $levels} {incr row} {
     rect via1 [expr {$vdd_left + 0.15}] [expr {$vdd_low + 0.11}] [expr {$vdd_right - 0.15}] [expr {$vdd_high - 0.11}]
     rect via1 [expr {$vss_left + 0.15}] [expr {$vss_low + 0.11}] [expr {$vss_right - 0.15}] [expr {$vss_high - 0.11}]
 }
+
+# The rails alone drop tens of mV along the row at each clock edge, so every
+# row also carries met4 stripes tied to its rails at each slot. Vertical met5
+# feeds join the stripes near both ends, under the row's supply straps.
+proc rail_stack {x low high} {
+    global stack_half
+    set mid [expr {($low + $high) / 2}]
+    set x1 [expr {$x - $stack_half}]
+    set x2 [expr {$x + $stack_half}]
+    rect metal2 $x1 $low $x2 $high
+    rect metal3 $x1 $low $x2 $high
+    rect via1 [expr {$x1 + 0.1}] [expr {$mid - 0.13}] [expr {$x - 0.1}] [expr {$mid + 0.13}]
+    rect via2 [expr {$x + 0.1}] [expr {$mid - 0.14}] [expr {$x2 - 0.1}] [expr {$mid + 0.14}]
+    rect via3 [expr {$x + 0.1}] [expr {$mid - 0.16}] [expr {$x2 - 0.1}] [expr {$mid + 0.16}]
+}
+
+proc via4_at {x y} {
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+set grid_bottom [expr {[row_bottom 0] + [lindex $vss_stripe 0]}]
+set grid_top    [expr {[row_bottom [expr {$levels - 1}]] + [lindex $vdd_stripe 1]}]
+for {set row 0} {$row < $levels} {incr row} {
+    set y [row_bottom $row]
+    foreach rail [list $vss_rail $vdd_rail] stripe [list $vss_stripe $vdd_stripe] \
+            feeds [list $vss_feeds $vdd_feeds] {
+        lassign $rail low high
+        lassign $stripe stripe_low stripe_high
+        rect metal4 0 [expr {$y + $stripe_low}] $tree_right [expr {$y + $stripe_high}]
+        for {set s 0} {$s < $leaves} {incr s} {
+            rail_stack [expr {$s * $leaf_pitch + $stack_offset}] [expr {$y + $low}] [expr {$y + $high}]
+        }
+        set middle [expr {$y + ($stripe_low + $stripe_high) / 2}]
+        foreach x $feeds {
+            via4_at [expr {$x - $via4_offset}] $middle
+            via4_at [expr {$x + $via4_offset}] $middle
+        }
+    }
+}
+foreach x [concat $vss_feeds $vdd_feeds] {
+    set half [expr {$feed_width / 2}]
+    rect metal5 [expr {$x - $half}] $grid_bottom [expr {$x + $half}] $grid_top
+}
+
 pin VDD metal2 $vdd_left 0 $vdd_right $tree_top
 pin VSS metal2 $vss_left 0 $vss_right $tree_top
 
@@ -360,6 +414,11 @@ foreach item $leaf_pins {
 puts $report "\nRoot pins at y = 0: RCK x = [format %.2f [expr {$root_x - $lane}]], RCKB x = [format %.2f [expr {$root_x + $lane}]]"
 puts $report "VDD strap      x = [format %.2f $vdd_left] to [format %.2f $vdd_right], y = 0 to [format %.2f $tree_top]"
 puts $report "VSS strap      x = [format %.2f $vss_left] to [format %.2f $vss_right], y = 0 to [format %.2f $tree_top]"
+puts $report "Supply grid    met4 stripes, rows 0 to [expr {$levels - 1}], stacks at x = 10k + [format %.1f $stack_offset]"
+puts $report [format "  %-12s y = %5.2f to %5.2f above the row bottom" "VSS stripe" {*}$vss_stripe]
+puts $report [format "  %-12s y = %5.2f to %5.2f above the row bottom" "VDD stripe" {*}$vdd_stripe]
+puts $report "  VSS feeds    met5 at x = [join $vss_feeds {, }], [format %.1f $feed_width] um wide, y = [format %.2f $grid_bottom] to [format %.2f $grid_top]"
+puts $report "  VDD feeds    met5 at x = [join $vdd_feeds {, }], [format %.1f $feed_width] um wide, y = [format %.2f $grid_bottom] to [format %.2f $grid_top]"
 puts $report "\nStages          $stages"
 puts $report "Size            [format %.2f $width] x [format %.2f $height] um, lower left at ([format %.2f $left], [format %.2f $bottom])"
 puts $report "DRC errors      $errors"

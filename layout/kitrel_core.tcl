@@ -27,6 +27,12 @@ set vss_strap    {274.6 276.0}
 set vdd_join     {36.8 38.3}
 set vss_join     {20.0 22.0}
 
+# tree supply grid and the row straps above it, left and right
+set grid_vdd_straps {{51.2 52.6} {267.4 268.8}}
+set grid_vss_straps {{44.0 45.4} {274.6 276.0}}
+set grid_vdd_reach  {-1.5 8.2}
+set grid_vss_via    2.7
+
 snap internal
 
 proc units {value} { return [expr {round($value * 200)}] }
@@ -133,6 +139,23 @@ rect metal2 $x1 [expr {$tree_top - 1.0}] $x2 $y2
 stack24 $xm $ym
 lassign $vss_strap sx1 sx2
 rect metal4 $sx1 $y1 [expr {$xm + 0.5}] $y2
+
+# Grid: the row's VDD straps reach down on met4 onto the tree's top VDD
+# stripe. The VSS feeds rise on met5 instead, to a via4 on each row VSS strap,
+# because met4 there would short that stripe.
+lassign $grid_vdd_reach low high
+foreach strap $grid_vdd_straps {
+    lassign $strap sx1 sx2
+    rect metal4 $sx1 [expr {$tree_top + $low}] $sx2 [expr {$tree_top + $high}]
+}
+set ym [expr {$tree_top + $grid_vss_via}]
+foreach strap $grid_vss_straps {
+    lassign $strap sx1 sx2
+    set sm [expr {($sx1 + $sx2) / 2}]
+    rect metal4 [expr {$sm - 0.7}] [expr {$ym - 0.7}] [expr {$sm + 0.7}] [expr {$ym + 0.7}]
+    rect via4   [expr {$sm - 0.59}] [expr {$ym - 0.59}] [expr {$sm + 0.59}] [expr {$ym + 0.59}]
+    rect metal5 [expr {$sm - 0.8}] [expr {$tree_top + $low}] [expr {$sm + 0.8}] [expr {$ym + 0.8}]
+}
 
 # ------------------------------------------------------------------------------
 # Labels

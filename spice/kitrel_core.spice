@@ -55,38 +55,30 @@ xu1  D G VSS VSS kitrel_unit
 * ------------------------------------------------------------------------------
 * Resampling tree
 * ------------------------------------------------------------------------------
-* Five levels of kitrel_tree stages from RCK and RCKB to 32 leaves. The wire
-* estimates (cw) stand in for the drawn core's wiring in the benches of the
-* whole DAC. The drawn core is compared with this netlist without them.
+* Five levels of kitrel_tree stages from RCK and RCKB to 32 leaves. The benches
+* simulate the drawn core's extracted netlist, so this netlist holds no wire
+* estimates.
 
 .subckt kitrel_branch4 CKI CKBI CK0 CKB0 CK1 CKB1 VDD VSS
 xs CKI CKBI ck ckb VDD VSS kitrel_tree
-cw0 ck VSS 3f   $ wire estimate
-cw1 ckb VSS 3f   $ wire estimate
 xl0 ck ckb CK0 CKB0 VDD VSS kitrel_tree
 xl1 ck ckb CK1 CKB1 VDD VSS kitrel_tree
 .ends
 
 .subckt kitrel_branch3 CKI CKBI CK0 CKB0 CK1 CKB1 CK2 CKB2 CK3 CKB3 VDD VSS
 xs CKI CKBI ck ckb VDD VSS kitrel_tree
-cw0 ck VSS 4f   $ wire estimate
-cw1 ckb VSS 4f   $ wire estimate
 xb0 ck ckb CK0 CKB0 CK1 CKB1 VDD VSS kitrel_branch4
 xb1 ck ckb CK2 CKB2 CK3 CKB3 VDD VSS kitrel_branch4
 .ends
 
 .subckt kitrel_branch2 CKI CKBI CK0 CKB0 CK1 CKB1 CK2 CKB2 CK3 CKB3 CK4 CKB4 CK5 CKB5 CK6 CKB6 CK7 CKB7 VDD VSS
 xs CKI CKBI ck ckb VDD VSS kitrel_tree
-cw0 ck VSS 6f   $ wire estimate
-cw1 ckb VSS 6f   $ wire estimate
 xb0 ck ckb CK0 CKB0 CK1 CKB1 CK2 CKB2 CK3 CKB3 VDD VSS kitrel_branch3
 xb1 ck ckb CK4 CKB4 CK5 CKB5 CK6 CKB6 CK7 CKB7 VDD VSS kitrel_branch3
 .ends
 
 .subckt kitrel_branch1 CKI CKBI CK0 CKB0 CK1 CKB1 CK2 CKB2 CK3 CKB3 CK4 CKB4 CK5 CKB5 CK6 CKB6 CK7 CKB7 CK8 CKB8 CK9 CKB9 CK10 CKB10 CK11 CKB11 CK12 CKB12 CK13 CKB13 CK14 CKB14 CK15 CKB15 VDD VSS
 xs CKI CKBI ck ckb VDD VSS kitrel_tree
-cw0 ck VSS 10f   $ wire estimate
-cw1 ckb VSS 10f   $ wire estimate
 xb0 ck ckb CK0 CKB0 CK1 CKB1 CK2 CKB2 CK3 CKB3 CK4 CKB4 CK5 CKB5 CK6 CKB6 CK7 CKB7 VDD VSS kitrel_branch2
 xb1 ck ckb CK8 CKB8 CK9 CKB9 CK10 CKB10 CK11 CKB11 CK12 CKB12 CK13 CKB13 CK14 CKB14 CK15 CKB15 VDD VSS kitrel_branch2
 .ends
@@ -211,48 +203,4 @@ xub0  ab0  VBN VSS VSS kitrel_unit
 * one spare unit a side, on the line with its drain grounded
 xspa VSS VBN VSS VSS kitrel_unit
 xspb VSS VBN VSS VSS kitrel_unit
-
-* wire estimates
-cwa18 aa18 VSS 20f
-cwb18 ab18 VSS 20f
-cwa17 aa17 VSS 20f
-cwb17 ab17 VSS 20f
-cwa16 aa16 VSS 20f
-cwb16 ab16 VSS 20f
-cwa15 aa15 VSS 20f
-cwb15 ab15 VSS 20f
-cwa14 aa14 VSS 20f
-cwb14 ab14 VSS 20f
-cwa13 aa13 VSS 20f
-cwb13 ab13 VSS 20f
-cwa12 aa12 VSS 20f
-cwb12 ab12 VSS 20f
-cwa11 aa11 VSS 20f
-cwb11 ab11 VSS 20f
-cwa10 aa10 VSS 20f
-cwb10 ab10 VSS 20f
-cwa9  aa9  VSS 20f
-cwb9  ab9  VSS 20f
-cwa8  aa8  VSS 20f
-cwb8  ab8  VSS 20f
-cwa7  aa7  VSS 20f
-cwb7  ab7  VSS 20f
-cwa6  aa6  VSS 20f
-cwb6  ab6  VSS 20f
-cwa5  aa5  VSS 20f
-cwb5  ab5  VSS 20f
-cwa4  aa4  VSS 20f
-cwb4  ab4  VSS 20f
-cwa3  aa3  VSS 20f
-cwb3  ab3  VSS 20f
-cwa2  aa2  VSS 20f
-cwb2  ab2  VSS 20f
-cwa1  aa1  VSS 20f
-cwb1  ab1  VSS 20f
-cwa0  aa0  VSS 20f
-cwb0  ab0  VSS 20f
-cwop OUTP VSS 60f
-cwon OUTN VSS 60f
-cwvb VBN VSS 100f
-cwvc VCAS VSS 30f
 .ends

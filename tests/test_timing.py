@@ -161,8 +161,8 @@ def switching_table(path, hold=0.5e-9, late_leaf=None, lag=0.0, c_dip=0.0):
     dip = np.where((time > 30e-9) & (time < 30.1e-9), c_dip, 0.0)
     for dac in ("a", "b"):
         columns[f"xdac.xcore.a{dac}18"] = np.full_like(time, 0.45)
-        columns[f"xdac.xcore.xs{dac}18.c"] = 0.80 - (dip if dac == "b" else 0.0 * time)
-        columns[f"xdac.xcore.xs{dac}18.s"] = np.full_like(time, 0.90)
+        columns[f"xdac.xcore.xs{dac}18_c"] = 0.80 - (dip if dac == "b" else 0.0 * time)
+        columns[f"xdac.xcore.xs{dac}18_s"] = np.full_like(time, 0.90)
 
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])

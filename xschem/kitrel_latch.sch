@@ -162,15 +162,15 @@ T {mute inverter, minimum} 1860 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MNTQ W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 0 {name=l97 lab=Y}
 C {lab_pin.sym} 280 1200 0 0 {name=l98 lab=MUTEN}
-C {lab_pin.sym} 320 1230 0 0 {name=l99 lab=Q}
+C {lab_pin.sym} 320 1230 0 0 {name=l99 lab=QD}
 C {lab_pin.sym} 320 1200 0 0 {name=l100 lab=VSS}
-T {passes Q while MUTE low} 360 1240 0 0 0.2 0.2 {}
+T {passes delayed Q while MUTE low} 360 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPTQ W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1230 0 0 {name=l101 lab=Y}
 C {lab_pin.sym} 780 1200 0 0 {name=l102 lab=MUTE}
-C {lab_pin.sym} 820 1170 0 0 {name=l103 lab=Q}
+C {lab_pin.sym} 820 1170 0 0 {name=l103 lab=QD}
 C {lab_pin.sym} 820 1200 0 0 {name=l104 lab=VDD}
-T {passes Q while MUTE low} 860 1240 0 0 0.2 0.2 {}
+T {passes delayed Q while MUTE low} 860 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MNTV W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 0 {name=l105 lab=Y}
 C {lab_pin.sym} 1280 1200 0 0 {name=l106 lab=MUTE}
@@ -255,3 +255,27 @@ C {lab_pin.sym} 1780 2000 0 0 {name=l158 lab=BEN}
 C {lab_pin.sym} 1820 2030 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 1820 2000 0 0 {name=l160 lab=VSS}
 T {clear inverter, minimum: static while awake} 1860 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2200 0 0 {name=MPD1 W=1.2 L=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2230 0 0 {name=l161 lab=QD1}
+C {lab_pin.sym} 280 2200 0 0 {name=l162 lab=Q}
+C {lab_pin.sym} 320 2170 0 0 {name=l163 lab=VDD}
+C {lab_pin.sym} 320 2200 0 0 {name=l164 lab=VDD}
+T {data delay, about 0.3 ns at tt: the drawn tree's pass edge comes late, and this keeps hold; pfet wide for equal edges} 360 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=MND1 W=0.42 L=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2170 0 0 {name=l165 lab=QD1}
+C {lab_pin.sym} 780 2200 0 0 {name=l166 lab=Q}
+C {lab_pin.sym} 820 2230 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 820 2200 0 0 {name=l168 lab=VSS}
+T {data delay, long L} 860 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2200 0 0 {name=MPD2 W=0.84 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2230 0 0 {name=l169 lab=QD}
+C {lab_pin.sym} 1280 2200 0 0 {name=l170 lab=QD1}
+C {lab_pin.sym} 1320 2170 0 0 {name=l171 lab=VDD}
+C {lab_pin.sym} 1320 2200 0 0 {name=l172 lab=VDD}
+T {restores the edge, L=0.3 loads the long-L stage} 1360 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=MND2 W=0.42 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2170 0 0 {name=l173 lab=QD}
+C {lab_pin.sym} 1780 2200 0 0 {name=l174 lab=QD1}
+C {lab_pin.sym} 1820 2230 0 0 {name=l175 lab=VSS}
+C {lab_pin.sym} 1820 2200 0 0 {name=l176 lab=VSS}
+T {restores the edge} 1860 2240 0 0 0.2 0.2 {}

@@ -94,9 +94,12 @@ xcn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 * ------------------------------------------------------------------------------
 * Leaves 6 to 24 carry the real cells. Cell 18 (16 units, leaf 24) and cell 0
 * (one unit, leaf 6) of both sub-DACs give the margins, and cell 18 the headroom.
-* The step is held to 20 ps because the slow tails of the data pair and the dips
+* The step is held to 40 ps because the slow tails of the data pair and the dips
 * of node c fall between the default steps: with 0.5 ns the setup at ss_cold
-* read 120 ps short. A 10 ps step moves the margins by at most 5 ps.
+* read 120 ps short. Against a 20 ps step, 40 ps moved the margins at tt by at
+* most 25 ps and the leaf skew by 0.04 ps, and takes a third less time.
+* The core is its extracted layout, whose inner nodes carry the names of the
+* top cell's labels (xsa18_c for xsa18's node c).
 
 .control
 set num_threads=1
@@ -112,9 +115,9 @@ save clk outp outn
 + xdac.xcore.ckb16 xdac.xcore.ckb17 xdac.xcore.ckb18 xdac.xcore.ckb19 xdac.xcore.ckb20
 + xdac.xcore.ckb21 xdac.xcore.ckb22 xdac.xcore.ckb23 xdac.xcore.ckb24
 + xdac.dpa18 xdac.dna18 xdac.dpb18 xdac.dnb18 xdac.dpa0 xdac.dna0 xdac.dpb0 xdac.dnb0
-+ xdac.xcore.aa18 xdac.xcore.xsa18.c xdac.xcore.xsa18.s
-+ xdac.xcore.ab18 xdac.xcore.xsb18.c xdac.xcore.xsb18.s
-tran 0.5n 57n 0 20p
++ xdac.xcore.aa18 xdac.xcore.xsa18_c xdac.xcore.xsa18_s
++ xdac.xcore.ab18 xdac.xcore.xsb18_c xdac.xcore.xsb18_s
+tran 0.5n 57n 0 40p
 
 wrdata switching.txt clk outp outn
 + xdac.xcore.ck6  xdac.xcore.ck7  xdac.xcore.ck8  xdac.xcore.ck9  xdac.xcore.ck10
@@ -126,8 +129,8 @@ wrdata switching.txt clk outp outn
 + xdac.xcore.ckb16 xdac.xcore.ckb17 xdac.xcore.ckb18 xdac.xcore.ckb19 xdac.xcore.ckb20
 + xdac.xcore.ckb21 xdac.xcore.ckb22 xdac.xcore.ckb23 xdac.xcore.ckb24
 + xdac.dpa18 xdac.dna18 xdac.dpb18 xdac.dnb18 xdac.dpa0 xdac.dna0 xdac.dpb0 xdac.dnb0
-+ xdac.xcore.aa18 xdac.xcore.xsa18.c xdac.xcore.xsa18.s
-+ xdac.xcore.ab18 xdac.xcore.xsb18.c xdac.xcore.xsb18.s
++ xdac.xcore.aa18 xdac.xcore.xsa18_c xdac.xcore.xsa18_s
++ xdac.xcore.ab18 xdac.xcore.xsb18_c xdac.xcore.xsb18_s
 .endc
 
 .end

@@ -61,47 +61,73 @@ xtree0 rck rckb vdd 0 tree_gates
 xtree1 rck rckb vdd 0 tree_gates
 
 * ------------------------------------------------------------------------------
-* Flip-flops as in kitrel_dac
+* Flip-flops on T14 and the clock loads of the others
 * ------------------------------------------------------------------------------
+* The other 36 flip-flops hold a static low word, so only their clock pins
+* matter here. Each is replaced by the devices that its CK pin drives, with
+* their channels at the levels that a flip-flop holding low gives them.
+
+.subckt latch_clock_load CK VDD VSS
+xpck ckn CK  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
++ nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+xnck ckn CK  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xptm VSS CK  VSS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xntm VSS ckn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xnmf VSS CK  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xpmf VSS ckn VSS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xnts VDD CK  VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xpts VDD ckn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xnsf VDD ckn VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xpsf VDD CK  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+.ends
 
 xla18 t14 ckla mute ben 0   qa18 dpa18 dna18 vdd 0 kitrel_latch
-xla17 low ckla mute ben 0   qa17 dpa17 dna17 vdd 0 kitrel_latch
-xla16 low ckla mute ben 0   qa16 dpa16 dna16 vdd 0 kitrel_latch
-xla15 low ckla mute ben 0   qa15 dpa15 dna15 vdd 0 kitrel_latch
-xla14 low ckla mute ben 0   qa14 dpa14 dna14 vdd 0 kitrel_latch
-xla13 low ckla mute ben 0   qa13 dpa13 dna13 vdd 0 kitrel_latch
-xla12 low ckla mute ben 0   qa12 dpa12 dna12 vdd 0 kitrel_latch
-xla11 low ckla mute ben vdd qa11 dpa11 dna11 vdd 0 kitrel_latch
-xla10 low ckla mute ben vdd qa10 dpa10 dna10 vdd 0 kitrel_latch
-xla9  low ckla mute ben vdd qa9  dpa9  dna9  vdd 0 kitrel_latch
-xla8  low ckla mute ben vdd qa8  dpa8  dna8  vdd 0 kitrel_latch
-xla7  low ckla mute ben vdd qa7  dpa7  dna7  vdd 0 kitrel_latch
-xla6  low ckla mute ben vdd qa6  dpa6  dna6  vdd 0 kitrel_latch
-xla5  low ckla mute ben vdd qa5  dpa5  dna5  vdd 0 kitrel_latch
-xla4  low ckla mute ben vdd qa4  dpa4  dna4  vdd 0 kitrel_latch
-xla3  low ckla mute ben 0   qa3  dpa3  dna3  vdd 0 kitrel_latch
-xla2  low ckla mute ben 0   qa2  dpa2  dna2  vdd 0 kitrel_latch
-xla1  low ckla mute ben 0   qa1  dpa1  dna1  vdd 0 kitrel_latch
-xla0  low ckla mute ben 0   qa0  dpa0  dna0  vdd 0 kitrel_latch
+xka17  ckla vdd 0 latch_clock_load
+xka16  ckla vdd 0 latch_clock_load
+xka15  ckla vdd 0 latch_clock_load
+xka14  ckla vdd 0 latch_clock_load
+xka13  ckla vdd 0 latch_clock_load
+xka12  ckla vdd 0 latch_clock_load
+xka11  ckla vdd 0 latch_clock_load
+xka10  ckla vdd 0 latch_clock_load
+xka9   ckla vdd 0 latch_clock_load
+xka8   ckla vdd 0 latch_clock_load
+xka7   ckla vdd 0 latch_clock_load
+xka6   ckla vdd 0 latch_clock_load
+xka5   ckla vdd 0 latch_clock_load
+xka4   ckla vdd 0 latch_clock_load
+xka3   ckla vdd 0 latch_clock_load
+xka2   ckla vdd 0 latch_clock_load
+xka1   ckla vdd 0 latch_clock_load
+xka0   ckla vdd 0 latch_clock_load
 xlb18 qa18 cklb mute ben 0   qb18 dpb18 dnb18 vdd 0 kitrel_latch
-xlb17 qa17 cklb mute ben 0   qb17 dpb17 dnb17 vdd 0 kitrel_latch
-xlb16 qa16 cklb mute ben 0   qb16 dpb16 dnb16 vdd 0 kitrel_latch
-xlb15 qa15 cklb mute ben 0   qb15 dpb15 dnb15 vdd 0 kitrel_latch
-xlb14 qa14 cklb mute ben 0   qb14 dpb14 dnb14 vdd 0 kitrel_latch
-xlb13 qa13 cklb mute ben 0   qb13 dpb13 dnb13 vdd 0 kitrel_latch
-xlb12 qa12 cklb mute ben 0   qb12 dpb12 dnb12 vdd 0 kitrel_latch
-xlb11 qa11 cklb mute ben vdd qb11 dpb11 dnb11 vdd 0 kitrel_latch
-xlb10 qa10 cklb mute ben vdd qb10 dpb10 dnb10 vdd 0 kitrel_latch
-xlb9  qa9  cklb mute ben vdd qb9  dpb9  dnb9  vdd 0 kitrel_latch
-xlb8  qa8  cklb mute ben vdd qb8  dpb8  dnb8  vdd 0 kitrel_latch
-xlb7  qa7  cklb mute ben vdd qb7  dpb7  dnb7  vdd 0 kitrel_latch
-xlb6  qa6  cklb mute ben vdd qb6  dpb6  dnb6  vdd 0 kitrel_latch
-xlb5  qa5  cklb mute ben vdd qb5  dpb5  dnb5  vdd 0 kitrel_latch
-xlb4  qa4  cklb mute ben vdd qb4  dpb4  dnb4  vdd 0 kitrel_latch
-xlb3  qa3  cklb mute ben 0   qb3  dpb3  dnb3  vdd 0 kitrel_latch
-xlb2  qa2  cklb mute ben 0   qb2  dpb2  dnb2  vdd 0 kitrel_latch
-xlb1  qa1  cklb mute ben 0   qb1  dpb1  dnb1  vdd 0 kitrel_latch
-xlb0  qa0  cklb mute ben 0   qb0  dpb0  dnb0  vdd 0 kitrel_latch
+xkb17  cklb vdd 0 latch_clock_load
+xkb16  cklb vdd 0 latch_clock_load
+xkb15  cklb vdd 0 latch_clock_load
+xkb14  cklb vdd 0 latch_clock_load
+xkb13  cklb vdd 0 latch_clock_load
+xkb12  cklb vdd 0 latch_clock_load
+xkb11  cklb vdd 0 latch_clock_load
+xkb10  cklb vdd 0 latch_clock_load
+xkb9   cklb vdd 0 latch_clock_load
+xkb8   cklb vdd 0 latch_clock_load
+xkb7   cklb vdd 0 latch_clock_load
+xkb6   cklb vdd 0 latch_clock_load
+xkb5   cklb vdd 0 latch_clock_load
+xkb4   cklb vdd 0 latch_clock_load
+xkb3   cklb vdd 0 latch_clock_load
+xkb2   cklb vdd 0 latch_clock_load
+xkb1   cklb vdd 0 latch_clock_load
+xkb0   cklb vdd 0 latch_clock_load
 
 * wire estimates of kitrel_dac
 cwla ckla 0 30f
@@ -114,8 +140,8 @@ cwrb rckb 0 15f
 * ------------------------------------------------------------------------------
 * Data pair gates of the switching cells
 * ------------------------------------------------------------------------------
-* Each driver sees its cell's two data gates and 8 fF of wire. The channels sit
-* on a mid-supply source, the level of node s.
+* Cell 18's drivers each see their two data gates and 8 fF of wire. The
+* channels sit on a mid-supply source, the level of node s.
 
 .subckt gates DP DN S W=8
 xmp S DP S 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W={W} nf=1 ad={0.29 * W} as={0.29 * W}
@@ -127,43 +153,7 @@ cwn DN 0 8f
 .ends
 
 xga18 dpa18 dna18 vsrc gates W=8
-xga17 dpa17 dna17 vsrc gates W=8
-xga16 dpa16 dna16 vsrc gates W=8
-xga15 dpa15 dna15 vsrc gates W=8
-xga14 dpa14 dna14 vsrc gates W=8
-xga13 dpa13 dna13 vsrc gates W=8
-xga12 dpa12 dna12 vsrc gates W=8
-xga11 dpa11 dna11 vsrc gates W=8
-xga10 dpa10 dna10 vsrc gates W=8
-xga9  dpa9  dna9  vsrc gates W=8
-xga8  dpa8  dna8  vsrc gates W=8
-xga7  dpa7  dna7  vsrc gates W=8
-xga6  dpa6  dna6  vsrc gates W=8
-xga5  dpa5  dna5  vsrc gates W=8
-xga4  dpa4  dna4  vsrc gates W=8
-xga3  dpa3  dna3  vsrc gates W=4
-xga2  dpa2  dna2  vsrc gates W=2
-xga1  dpa1  dna1  vsrc gates W=1
-xga0  dpa0  dna0  vsrc gates W=0.5
 xgb18 dpb18 dnb18 vsrc gates W=8
-xgb17 dpb17 dnb17 vsrc gates W=8
-xgb16 dpb16 dnb16 vsrc gates W=8
-xgb15 dpb15 dnb15 vsrc gates W=8
-xgb14 dpb14 dnb14 vsrc gates W=8
-xgb13 dpb13 dnb13 vsrc gates W=8
-xgb12 dpb12 dnb12 vsrc gates W=8
-xgb11 dpb11 dnb11 vsrc gates W=8
-xgb10 dpb10 dnb10 vsrc gates W=8
-xgb9  dpb9  dnb9  vsrc gates W=8
-xgb8  dpb8  dnb8  vsrc gates W=8
-xgb7  dpb7  dnb7  vsrc gates W=8
-xgb6  dpb6  dnb6  vsrc gates W=8
-xgb5  dpb5  dnb5  vsrc gates W=8
-xgb4  dpb4  dnb4  vsrc gates W=8
-xgb3  dpb3  dnb3  vsrc gates W=4
-xgb2  dpb2  dnb2  vsrc gates W=2
-xgb1  dpb1  dnb1  vsrc gates W=1
-xgb0  dpb0  dnb0  vsrc gates W=0.5
 
 * ------------------------------------------------------------------------------
 * Search

@@ -42,14 +42,13 @@ which runs in d_cosim beside it.
 ## 2 Results
 
 The tables below give each row with its limit and the worst figure over the
-corners or seeds that the row holds. The figures of the whole DAC come from
-ngspice on the schematic netlists (transistors, with estimated wire loads).
-The core is drawn and checked, and its own row comes from its extracted
-layout, but the benches of the whole DAC do not simulate the extracted core
-yet (section 4 and `signoff/pending`). The model is not built. The figures
-come from a clean-clone `.ci/run` of this design with an empty HOME
-(`build/signoff/*/spec/values.csv` and each bench's `post.log`). The DAC's
-configuration ended SIGNOFF OPEN and the core's SIGNOFF PASS.
+corners or seeds that the row holds. The benches of the whole DAC simulate
+ngspice netlists of transistors, with the drawn core's extracted netlist
+(capacitance only) in place of its schematic. The model is not built. The
+figures below come from the clean-clone `.ci/run` of the previous design,
+whose whole-DAC benches still simulated the core's schematic with estimated
+wire loads, and are marked so. `doc/layout.rst` gives the figures of this
+design's benches with the extracted core.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
@@ -106,12 +105,13 @@ Further figures printed by the benches are listed below. They hold no row.
 | bias.power_mw | 0.82 mW at ff_hot | Bias generator alone, over its 0.5 mW allocation |
 | CI time | 56.0 min and 196.6 CPU min | Whole `.ci/run` on 8 cores with 4 sign-off runs at a time (the default of `.ci/run`); 8 at a time took 42.7 min and 212 CPU min |
 
-The sine bench takes about 27 to 29 CPU minutes a corner, over the 25-minute
-aim for one run, and CI takes longer than its 30-minute aim on 8 cores. About 4 minutes of each whole-DAC run go to subcircuit and
-parameter expansion of the kit's models, and the transient keeps ngspice's
-default tolerances, because looser ones moved its figures (reltol 2e-3 moved
-the lowest node c by 150 mV and the hold by 57 ps, and bypass moved the SFDR
-by 1.5 dB, against the sine at tt).
+The sine bench takes about 35 CPU minutes a corner with the extracted core,
+over the 25-minute aim for one run, and CI takes longer than its 30-minute aim
+on 8 cores. The sine keeps ngspice's default tolerances, because looser ones
+moved its figures (trtol 10 moved the SFDR at tt by 0.66 dB, and reltol 2e-3
+moved the lowest node c by 150 mV and the hold by 57 ps). The wake bench runs
+with reltol 2e-3 and the switching bench with a 40 ps step, each shown at tt
+to leave its figures within 25 ps (`doc/failures.rst`).
 
 ## 3 Interface
 
@@ -158,7 +158,7 @@ The core (`kitrel_core`) is drawn by Magic scripts in `layout/`, run by
 `make core`: the unit array with its dummy ring and routing channel, the row of
 38 switching cells and 13 edge-leaf loads, and the 62-stage clock tree, 326 x
 209 um in all. Magic and KLayout find no DRC error and netgen matches it to the
-core's netlist without wire estimates. `signoff/kitrel_core.toml` repeats DRC,
+core's netlist. `signoff/kitrel_core.toml` repeats DRC,
 LVS and extraction and holds the row `core_skew` on the extracted core alone.
 The planted layout fault (a dummy tile whose drain tie is left out) is caught
 by its LVS. `doc/layout.rst` gives the floorplan, the checks and what the
@@ -166,12 +166,11 @@ extraction showed.
 
 ![kitrel_core layout](doc/kitrel_core.png)
 
-The benches of the whole DAC still simulate the core's schematic. Run with the
-extracted core outside CI, the switching bench reads a hold of 0.24 ns at
-ff_hot (0.19 ns at a crossed corner) against 0.3 ns, because the drawn tree
-is slower than the estimates that the latch clock's replica was matched to,
-and the sine takes 33 to 35 CPU minutes a corner. With resistance the leaf
-skew is 26 ps, because the tree's rails are fed from one side. These stand in
+Every bench of the whole DAC simulates the extracted core. The drawn tree is
+slower than the schematic had estimated (its leaves fall 1.19 ns after CLK at
+tt against 0.69 ns), so each flip-flop delays its data by about 0.3 ns after
+the capture, and the pin window stays where it was. With resistance the leaf
+skew is 8.7 ps at tt against 5 ps, with the tree's supply grid, and stands in
 `signoff/pending`.
 
 ## 5 Use
