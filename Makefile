@@ -369,6 +369,7 @@ mismatch-sine: all
 CROSSED         ?= $(BUILD)/crossed
 CROSSED_CORES   ?= 2
 CROSSED_CONFIG  := crossed/kitrel_crossed.toml
+CROSSED_FILE    := crossed/kitrel_corners.toml
 CROSSED_BENCHES := bias window switching wake
 CROSSED_CORNERS := sf_low_cold sf_low_hot sf_high_cold sf_high_hot \
                    fs_low_cold fs_low_hot fs_high_cold fs_high_hot \
@@ -382,7 +383,7 @@ CROSSED_LIST    := $(subst $(EMPTY) $(EMPTY),$(COMMA),$(strip $(CROSSED_CORNERS)
 .NOTPARALLEL: crossed
 
 crossed: $(CROSSED_BENCHES:%=crossed-%)
-	$(PYTHON) -m kitrel.crossed $(CROSSED) $(CROSSED_BENCHES) --config $(CROSSED_CONFIG) \
+	$(PYTHON) -m kitrel.crossed $(CROSSED) $(CROSSED_BENCHES) --config $(CROSSED_FILE) \
 	    --corners $(CROSSED_LIST) --output doc/crossed.rst
 
 $(CROSSED_BENCHES:%=crossed-%): crossed-%: all

@@ -91,11 +91,9 @@ xcn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 * ------------------------------------------------------------------------------
 * ngspice cuts trtol to 1 for the XSPICE devices, which doubles the run.
 * xtrtol=7 restores the default. At tt it moved the wake time and the VBN
-* settling by less than 3 ps. A relative tolerance of 2e-3 takes another 30 %
-* off the run. At tt it left the wake time and the VBN settling within 9 ps
-* and the excursion within 0.002 LSB, and moved the settled output by 0.8 %.
-
-.options reltol=2e-3
+* settling by less than 3 ps. The relative tolerance stays at its default:
+* at 2e-3 the period averages of a static code varied by 5 mV from one
+* period to the next at sf_high_cold, against 0.03 mV at the default.
 
 .control
 set num_threads=1

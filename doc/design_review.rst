@@ -217,9 +217,14 @@ covers each case. Where that bench has not run at every corner yet, the row in
      - The dummy gate loads of the lighter switching cells have source and
        drain on VSS, so leaf 6 switches 18 to 28 ps after a 16-unit leaf.
      - minor
-     - The dummies of cells 0 to 3 sit on the cell's own node c, 3 to 5 %
-       narrower than the dump device they stand in for, and each edge leaf
-       carries 9.75 um on VSS, the same charge per edge. The switching bench
-       reads a leaf spread of 3.5 to 4.6 ps at the three corners.
+     - Moving the dummies onto each cell's own node c first cut that to a
+       few ps, but their timing changed with the process and missed 5 ps at
+       three crossed corners (``doc/failures.rst``). Every cell now drives its leaf
+       with pass and dump devices near a 16-unit cell's and no dummies (7.2
+       um in the 16-unit cells, 7.4 to 7.8 um in the others), and each edge
+       leaf carries 8.8 um on VSS, the charge of a 16-unit pair. The
+       switching bench reads a leaf spread of at most 4.31 ps over the 3
+       sign-off and 12 crossed corners.
      - ``benches/blocks/switching.sp``, row ``switch_skew`` (at most 5 ps)
-       at every corner
+       at every corner; ``benches/blocks/core.sp``, row ``core_skew`` at the
+       sign-off corners and four crossed ones

@@ -302,9 +302,13 @@ models as the sign-off benches.
      - Every row of the tree has met1 rails of 0.48 um over 326 um, fed from
        one side only (VDD from the left, VSS from the right). The stages far
        from the feed see the largest drop while the tree switches.
-     - Not mended yet (``signoff/pending``). The tree needs a supply grid fed
-       from both sides.
-     - ``signoff sim rc/kitrel_rc.toml core --corner tt``
+     - The tree's rows got met4 supply stripes, tied to their rails at each
+       slot and fed on met5 near both ends. The spread with resistance fell
+       to 8.71 ps at tt, and to 5.70 ps once the light cells lost their dummy
+       loads (the last entry of this table), still over 5 ps: it stands in
+       ``signoff/pending``, with leaves 6 and 7 early and leaf 24 late.
+     - ``signoff sim rc/kitrel_rc.toml core --corner tt``, before and after
+       the grid
    * - With the core's layout key set, the switching bench ran its transient
        and then stopped at ``wrdata`` with "no such vector
        xdac.xcore.xsa18.c", and the sine's node c and s figures were missing.
@@ -333,3 +337,39 @@ models as the sign-off benches.
        against 56.49 dBc).
      - ``signoff sim`` of the window, wake, switching and sine benches at tt,
        and ngspice on copies of their sign-off decks with each setting
+   * - At the crossed corners the switching bench on the extracted core read
+       a leaf spread of 5.76 ps (fs_low_hot), 5.71 (sf_low_hot) and 5.10 ps
+       (sf_low_cold), against 5 ps, and the core bench 5.88 ps at
+       sf_low_hot. The three sign-off corners were within it.
+     - The cells of weight 1 to 8 had pass and dump devices of 0.5 um a unit
+       and dummy gates on their own node c for the rest of a 16-unit cell's
+       load. Node c of a light cell holds a small cascode and little current,
+       so the dummies' charge, and with it the timing of leaves 6 to 9,
+       changed with the process: their falls came up to 4.5 ps early at sf
+       and the CKB fall of leaf 6 up to 5.7 ps late at fs. Trimming the
+       dummies (``doc/attempts/switch_skew-1.rst``) or stiffening node c
+       (``switch_skew-2.rst``) moved the miss from one process to the other.
+     - Every cell now drives its leaf with pass and dump devices near a
+       16-unit cell's and no dummies (``switch_skew-3.rst``): 7.2 um in the
+       16-unit cells, 7.6, 7.8, 7.6 and 7.4 um in the cells of weight 8, 4,
+       2 and 1, and 8.8 um on VSS at each edge leaf. The switching bench
+       reads at most 4.31 ps over the 3 sign-off and 12 crossed corners, the
+       core bench 4.55 ps, and ``core_skew`` now holds in CI at the four
+       crossed corners where it was missed.
+     - ``make crossed`` (switching part) and ``signoff sim`` of the switching
+       bench at tt, ss_cold and ff_hot, before and after, and of the core
+       bench at the 15 corners
+   * - With the light cells' new pass and dump devices, the wake bench at the
+       crossed corner sf_high_cold stopped with "output never settles": the
+       period averages of the static host code still moved by up to 5.1 mV
+       (about 2 LSB) from one period to the next at the end of the record.
+     - The bench ran with ``reltol=2e-3`` to save CPU time. With it the
+       dip and ringing after each CK fall came out different from one
+       period to the next; the same deck at ngspice's default tolerance
+       gives periods that agree within 0.03 mV and a deeper dip (185
+       against 205 mV). The loose tolerance, not the circuit, made the
+       excursion.
+     - The wake bench runs at ngspice's default relative tolerance again,
+       which costs about 45 % more time per run.
+     - ``make crossed`` (wake part), then ngspice on copies of its deck at
+       sf_high_cold, as run and with the default tolerance

@@ -110,12 +110,13 @@ clean-clone CI run, which repeats the first and third.
    * - Run
      - Result with the extracted core
    * - ``switching`` at tt, ss_cold and ff_hot
-     - least hold 0.49, 0.62 and 0.40 ns, least setup 1.07, 0.76 and
-       1.27 ns, leaf spread 4.27, 4.03 and 4.45 ps
+     - least hold 0.50, 0.63 and 0.41 ns, least setup 1.07, 0.75 and
+       1.26 ns, leaf spread 2.71, 2.15 and 2.87 ps
    * - ``switching`` at the 12 crossed corners (``doc/crossed.rst``)
-     - hold at least 0.32 ns (ff_high_cold), setup at least 0.69 ns
-       (ss_low_hot), leaf spread up to 5.83 ps, over 5 ps at sf_low_cold,
-       sf_low_hot, sf_high_hot and fs_low_hot
+     - hold at least 0.33 ns (ff_high_cold), setup at least 0.68 ns
+       (ss_low_hot), leaf spread at most 4.31 ps (sf_low_hot)
+   * - ``core`` at the 3 sign-off and 12 crossed corners
+     - leaf spread at most 4.55 ps (sf_low_hot), 2.85 ps at tt
    * - ``sine`` at tt, ss_cold and ff_hot
      - SFDR 56.49, 57.66 and 57.75 dBc, power 12.58 mW at tt, NRZ error
        3.1 to 3.2 LSB, hold of cell 11 0.49, 0.65 and 0.42 ns, 35 to 37 CPU
@@ -154,14 +155,20 @@ resistance (``rc/kitrel_rc.toml``).
      - 0.011 % (array), 0.35 % on the one-unit cell in the core
      - ``make array-rx`` and ``make array-rx CELL=kitrel_core``
    * - Leaf skew, CK and CKB, 19 real leaves
-     - 26.2 ps rise, 11.7 ps fall
+     - 5.70 ps, worst of the four edges (8.71 ps with the earlier dummy
+       loads of the light cells, 26.2 ps before the tree's supply grid)
      - ``signoff sim rc/kitrel_rc.toml core --corner tt``
 
-The leaf skew with resistance misses the 5 ps budget by five times. Each row
-of the tree has met1 rails of 0.48 um over 326 um, about 85 ohm end to end,
-with VDD fed only from the left and VSS only from the right, so the stages
-far from the feed switch later. Capacitance alone cannot show it. The source
-drop of 1.05 mV is over the 0.1 mV budget, but 0.95 mV of it is each unit's
-own source contact, equal in every unit. It lowers every unit by about
-0.65 % against a bias replica without that resistance and leaves the units
-matched within 0.034 mV. Both stand in ``signoff/pending``.
+The leaf skew with resistance first read 26.2 ps. Each row of the tree had
+met1 rails of 0.48 um over 326 um, about 85 ohm end to end, with VDD fed only
+from the left and VSS only from the right, so the stages far from the feed
+switched later. Capacitance alone cannot show it. The tree now has a met4
+supply grid over its rows, fed from met5 at both sides, and the skew with
+resistance fell to 8.71 ps. With the light cells' dummy loads replaced by
+pass and dump devices near a 16-unit cell's, it is 5.70 ps, still over the
+5 ps budget: the CK falls of leaves 6 and 7, at one end of the real leaves,
+come 3.6 and 2.9 ps early and that of leaf 24, at the other end, 2.1 ps
+late. The source drop of 1.05 mV is over the 0.1 mV budget, but
+0.95 mV of it is each unit's own source contact, equal in every unit. It
+lowers every unit by about 0.65 % against a bias replica without that
+resistance and leaves the units matched within 0.034 mV. Both stand in ``signoff/pending``.

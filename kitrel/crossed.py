@@ -502,8 +502,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kitrel.crossed")
     parser.add_argument("rundir", help="folder holding BENCH/ and BENCH.log of each bench")
     parser.add_argument("benches", nargs="+", choices=sorted(known))
-    parser.add_argument("--config", default="crossed/kitrel_crossed.toml",
-                        help="configuration that defines the corners")
+    parser.add_argument("--config", default="crossed/kitrel_corners.toml",
+                        help="file that defines the corners")
     parser.add_argument("--corners", required=True, help="the corners run, with commas between them")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)

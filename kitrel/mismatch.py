@@ -193,8 +193,9 @@ def document(results):
         "=======================",
         "",
         "Each sample below is one draw of the kit's mismatch models at tt, simulated",
-        "on the schematic netlists. None of the seeds is one of the eight (1 to 8)",
-        "that the sign-off rows use.",
+        "with the drawn core's extracted netlist (capacitance only) and the schematics",
+        "of the other blocks. None of the seeds is one of the eight (1 to 8) that the",
+        "sign-off rows use.",
         "",
     ]
     for number, part in enumerate(PARTS, 1):

@@ -10,8 +10,8 @@ set layout    [readnet spice kitrel_core.spice]
 set reference [readnet spice kitrel_core_ref.spice]
 
 # The array's dummy ring has every terminal on VSS and is not in the
-# reference. Only the thin-oxide class is dropped, so the switching cells'
-# dummy gates and the leaf loads are compared.
+# reference. Only the thin-oxide class is dropped, so the edge-leaf loads,
+# whose drains and sources sit on VSS, are compared.
 foreach netlist [list $layout $reference] {
     ignore shorted "$netlist sky130_fd_pr__nfet_01v8"
 }

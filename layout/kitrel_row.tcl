@@ -30,7 +30,6 @@ set tail_first   1.0
 set tail_pitch   1.4
 
 set column_cascode 1.2
-set column_dummy   2.4
 set column_pass    3.45
 set column_plus    4.6
 set column_minus   5.75
@@ -208,31 +207,27 @@ proc clock_strips {height} {
 # ------------------------------------------------------------------------------
 # Switching cell
 # ------------------------------------------------------------------------------
-# Upper band, gate contacts on top: MXP, MP, MSP and MSN, with their
-# diffusion tops at band_high. Lower band, contacts below: MC, MXD and MD,
+# Upper band, gate contacts on top: MP, MSP and MSN, with their
+# diffusion tops at band_high. Lower band, contacts below: MC and MD,
 # from band_low. C joins along the bottom of the band and S both above and
 # below the data pair. The trickle stack sits below the band, MTC at the right
 # and MTS0 to MTSn in rows from the top down, joined end to end.
 
 proc switch_cell {cell} {
     global slot_pitch cell_height band_low band_high tail_first tail_pitch tail_right
-    global column_cascode column_dummy column_pass column_plus column_minus column_trickle
+    global column_cascode column_pass column_plus column_minus column_trickle
     global ck_x ckb_x drain_x bus bus_nets ports drawing
     sizes $cell
     expect $cell MC   sky130_fd_pr__nfet_01v8     16.0 0.5
     expect $cell MTC  sky130_fd_pr__nfet_01v8      0.5 0.5
     foreach name {MP MD MSP MSN} { expect $cell $name sky130_fd_pr__nfet_01v8_lvt 8.0 0.15 }
-    set dummies [info exists size(MXP)]
-    if {$dummies} {
-        foreach name {MXP MXD} { expect $cell $name sky130_fd_pr__nfet_01v8_lvt 7.6 0.15 }
-    }
     set tails 0
     while {[info exists size(MTS$tails)]} {
         expect $cell MTS$tails sky130_fd_pr__nfet_01v8 0.5 [lindex $size(MTS0) 2]
         incr tails
     }
     if {$tails < 1 || $tails > 4} { error "$cell has $tails trickle devices, room for 1 to 4" }
-    if {[array size size] != 6 + $tails + 2 * $dummies} { error "$cell has devices without a place" }
+    if {[array size size] != 6 + $tails} { error "$cell has devices without a place" }
 
     load $cell
     set drawing $cell
@@ -257,10 +252,6 @@ proc switch_cell {cell} {
     device $lvt [lindex $size(MD) 1] 0.15 $column_pass $band_low bottom
     device $lvt $w_switch 0.15 $column_plus $band_high top
     device $lvt [lindex $size(MSN) 1] 0.15 $column_minus $band_high top
-    if {$dummies} {
-        device $lvt [lindex $size(MXP) 1] 0.15 $column_dummy $band_high top
-        device $lvt [lindex $size(MXD) 1] 0.15 $column_dummy $band_low bottom
-    }
     set row_top [expr {$tail_first + 3 * $tail_pitch}]
     device $nmos $w_trickle 0.5 $column_trickle [expr {$row_top + $w_trickle}] top
     set tail_x [expr {$tail_right - 0.29 - $l_tail / 2.0}]
@@ -274,11 +265,6 @@ proc switch_cell {cell} {
     lassign [strip_left $column_pass 0.15] p1 p2
     rect metal1 $p1 $band_low $p2 $band_high
     rect metal1 $c1 $band_low $p2 [expr {$band_low + 0.3}]
-    if {$dummies} {
-        foreach edge [list [strip_left $column_dummy 0.15] [strip_right $column_dummy 0.15]] {
-            rect metal1 [lindex $edge 0] $band_low [lindex $edge 1] $band_high
-        }
-    }
 
     # node S
     lassign [strip_right $column_pass 0.15] s1 s2
@@ -293,13 +279,13 @@ proc switch_cell {cell} {
 
     # CKP gates to their strip
     set y [expr {$band_high + 0.355}]
-    set x1 [expr {$dummies ? $column_dummy - 0.145 : $ck_x - 0.16}]
+    set x1 [expr {$ck_x - 0.16}]
     rect metal1 $x1 [expr {$band_high + 0.16}] [expr {$column_pass + 0.145}] [expr {$band_high + 0.55}]
     via1 $ck_x $y
 
     # CKD gates to their strip
     set y [expr {$band_low - 0.355}]
-    set x1 [expr {$dummies ? $column_dummy - 0.145 : $column_pass - 0.145}]
+    set x1 [expr {$column_pass - 0.145}]
     rect metal1 $x1 [expr {$band_low - 0.55}] [expr {$ckb_x + 0.16}] [expr {$band_low - 0.16}]
     via1 $ckb_x $y
     clock_strips $cell_height

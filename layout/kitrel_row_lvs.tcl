@@ -24,8 +24,8 @@ foreach {name cell reference_cell} $checks {
     set reference [readnet spice kitrel_row_ref.spice]
 
     # The array's dummy ring has every terminal on VSS and is not in the
-    # reference. Only the thin-oxide class is dropped, so the dummy gates of the
-    # switching cells (drain and source on C) and the leaf loads are compared.
+    # reference. Only the thin-oxide class is dropped, so the edge-leaf loads,
+    # whose drains and sources sit on VSS, are compared.
     if {$name eq "kitrel_rowchannel"} {
         foreach netlist [list $layout $reference] {
             ignore shorted "$netlist sky130_fd_pr__nfet_01v8"

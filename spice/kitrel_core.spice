@@ -85,10 +85,11 @@ xb1 ck ckb CK8 CKB8 CK9 CKB9 CK10 CKB10 CK11 CKB11 CK12 CKB12 CK13 CKB13 CK14 CK
 
 * edge leaf: gate load of one cell pair
 * A gate on VSS inverts over more of the swing than the pair's devices, whose
-* source sits near 0.9 V, so 9.75 um on VSS carries the charge per edge of 16 um.
+* source sits near 0.9 V, so 8.8 um on VSS carries the charge per edge of the
+* 2 x 7.2 um of a 16-unit pair (9.75 um for 16 um).
 .subckt kitrel_leafload CK CKB VSS
-xmk VSS CK VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.75 nf=1 ad=2.83 as=2.83 pd=20.08 ps=20.08 nrd=0.030 nrs=0.030 sa=0 sb=0 sd=0
-xmb VSS CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.75 nf=1 ad=2.83 as=2.83 pd=20.08 ps=20.08 nrd=0.030 nrs=0.030 sa=0 sb=0 sd=0
+xmk VSS CK VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8.8 nf=1 ad=2.55 as=2.55 pd=18.18 ps=18.18 nrd=0.033 nrs=0.033 sa=0 sb=0 sd=0
+xmb VSS CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8.8 nf=1 ad=2.55 as=2.55 pd=18.18 ps=18.18 nrd=0.033 nrs=0.033 sa=0 sb=0 sd=0
 .ends
 
 * ------------------------------------------------------------------------------

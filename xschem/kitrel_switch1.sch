@@ -22,18 +22,18 @@ C {lab_pin.sym} 280 0 0 0 {name=l2 lab=VCAS}
 C {lab_pin.sym} 320 30 0 0 {name=l3 lab=A}
 C {lab_pin.sym} 320 0 0 0 {name=l4 lab=VSS}
 T {cascode: 1 um a unit, Vdsat near 0.2 V} 360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MP W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MP W=7.4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l5 lab=S}
 C {lab_pin.sym} 780 0 0 0 {name=l6 lab=CKP}
 C {lab_pin.sym} 820 30 0 0 {name=l7 lab=C}
 C {lab_pin.sym} 820 0 0 0 {name=l8 lab=VSS}
-T {pass: 0.5 um a unit, triode, about 50 mV} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MD W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {pass: 7.4 um, like the 16-unit cell, trimmed for its leaf timing} 860 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MD W=7.4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l10 lab=CKD}
 C {lab_pin.sym} 1320 30 0 0 {name=l11 lab=C}
 C {lab_pin.sym} 1320 0 0 0 {name=l12 lab=VSS}
-T {dump: as data, so C holds its level} 1360 40 0 0 0.2 0.2 {}
+T {dump: 8 um as the pass device, so C holds its level} 1360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MSP W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l13 lab=OUTP}
 C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=DP}
@@ -76,15 +76,3 @@ C {lab_pin.sym} 780 400 0 0 {name=l38 lab=VBN}
 C {lab_pin.sym} 820 430 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l40 lab=VSS}
 T {trickle: about 2.5 % of one unit, in a stack of 4} 860 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 400 0 0 {name=MXP W=7.1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 0 {name=l41 lab=C}
-C {lab_pin.sym} 1280 400 0 0 {name=l42 lab=CKP}
-C {lab_pin.sym} 1320 430 0 0 {name=l43 lab=C}
-C {lab_pin.sym} 1320 400 0 0 {name=l44 lab=VSS}
-T {dummy gate on C: 16-unit leaf timing, 7.5 um less 5 % for the saturated dump device} 1360 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 400 0 0 {name=MXD W=7.1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 370 0 0 {name=l45 lab=C}
-C {lab_pin.sym} 1780 400 0 0 {name=l46 lab=CKD}
-C {lab_pin.sym} 1820 430 0 0 {name=l47 lab=C}
-C {lab_pin.sym} 1820 400 0 0 {name=l48 lab=VSS}
-T {dummy gate on C: 16-unit leaf timing, 7.5 um less 5 % for the saturated dump device} 1860 440 0 0 0.2 0.2 {}

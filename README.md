@@ -43,24 +43,24 @@ which runs in d_cosim beside it.
 
 The tables below give each row with its limit and the worst figure over the
 corners or seeds that the row holds. The benches of the whole DAC simulate
-ngspice netlists of transistors, with the drawn core's extracted netlist
-(capacitance only) in place of its schematic. The model is not built. The
-figures below come from the clean-clone `.ci/run` of the previous design,
-whose whole-DAC benches still simulated the core's schematic with estimated
-wire loads, and are marked so. `doc/layout.rst` gives the figures of this
-design's benches with the extracted core.
+transistors in ngspice, with the drawn core's extracted netlist (capacitance
+only) in place of its schematic. The window and bias benches hold no part of
+the core and simulate schematics. The model is not built. The figures come
+from a clean-clone `.ci/run` of this design with an empty HOME
+(`build/signoff/*/spec/values.csv` and each bench's `post.log`). The DAC's
+configuration ended SIGNOFF OPEN and the core's SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| sfdr_tt, SFDR at typical | at least 45 dBc | 57.78 dBc | tt | schematic |
-| sfdr, SFDR at every corner | at least 45 dBc | 57.78 dBc (58.03 at ss_cold, 57.93 at ff_hot) | tt | schematic |
-| power, active power | at most 22 mW | 11.69 mW | tt | schematic |
-| wake_tt, wake-up at typical | at most 500 ns | 177.5 ns | tt | schematic |
-| wake, wake-up at every corner | at most 500 ns | 177.5 ns | ss_cold | schematic |
-| wake_200 (stretch) | at most 200 ns | 177.5 ns, met | ss_cold | schematic |
-| ipd, power-down current | at most 20 uA | 12.5 uA (tt and ss_cold read the 0.1 uA bound) | ff_hot | schematic |
-| inl, 8 seeds | at most 1 LSB | 0.153 LSB | tt | schematic |
-| dnl, 8 seeds | at most 0.5 LSB | 0.121 LSB | tt | schematic |
+| sfdr_tt, SFDR at typical | at least 45 dBc | 56.49 dBc | tt | extracted core |
+| sfdr, SFDR at every corner | at least 45 dBc | 56.49 dBc (57.66 at ss_cold, 57.75 at ff_hot) | tt | extracted core |
+| power, active power | at most 22 mW | 12.58 mW | tt | extracted core |
+| wake_tt, wake-up at typical | at most 500 ns | 177.5 ns | tt | extracted core |
+| wake, wake-up at every corner | at most 500 ns | 177.5 ns | ss_cold | extracted core |
+| wake_200 (stretch) | at most 200 ns | 177.5 ns, met | ss_cold | extracted core |
+| ipd, power-down current | at most 20 uA | 12.5 uA (tt and ss_cold read the 0.1 uA bound) | ff_hot | extracted core |
+| inl, 8 seeds | at most 1 LSB | 0.201 LSB | tt | extracted core |
+| dnl, 8 seeds | at most 0.5 LSB | 0.108 LSB | tt | extracted core |
 | sfdr_model, model to Nyquist | at least 48 dBc | not built | | model |
 | model_agree | at most 3 dB | not built | | model |
 | seq_bench, seq_reset, flow rows | | not built | | logic |
@@ -73,45 +73,46 @@ corner unless a corner is named.
 | bias_tau, VBN recovery time constant | at most 20 ns | 16.4 ns | ff_hot | schematic |
 | bias_vbn_settle, VBN within 0.3 mV | at most 150 ns | 109.2 ns | ss_cold | schematic |
 | bias_vcas_settle, VCAS within 1 % | at most 75 ns | 46.4 ns | ss_cold | schematic |
-| resampling_runs, leaf CK edges a period after a real wake | exactly 1 | 1 | every corner | schematic |
-| wake_excursion, outside the mute and host codes | at most 1 LSB | 0.60 LSB | ss_cold | schematic |
-| wake_vbn_settle, VBN within 0.6 mV after any release | at most 160 ns | 112.5 ns | ss_cold | schematic |
-| nrz, half-period error at the best window delay | at most 10 LSB | 2.56 LSB | ss_cold | schematic |
-| hold, cell 11 of both sub-DACs | at least 0.3 ns | 0.562 ns | ff_hot | schematic |
-| setup, cell 11 of both sub-DACs | at least 0.3 ns | 0.775 ns | ss_cold | schematic |
-| window_setup, setup margin at the pins against 1 ns | at least 0.3 ns | 0.99 ns | ff_hot | schematic |
-| window_hold, hold margin at the pins against 2 ns | at least 0.3 ns | 0.48 ns | ss_cold | schematic |
-| switch_hold, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.548 ns | ff_hot | schematic |
-| switch_setup, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.785 ns | ss_cold | schematic |
-| switch_skew, spread of the 19 real leaves | at most 5 ps | 4.58 ps | ss_cold | schematic |
-| core_skew, leaf spread of the core alone (`signoff/kitrel_core.toml`) | at most 5 ps | 4.82 ps (3.79 at tt, 4.04 at ff_hot) | ss_cold | extracted layout (capacitance) |
+| resampling_runs, leaf CK edges a period after a real wake | exactly 1 | 1 | every corner | extracted core |
+| wake_excursion, outside the mute and host codes | at most 1 LSB | 0.73 LSB | ss_cold | extracted core |
+| wake_vbn_settle, VBN within 0.6 mV after any release | at most 160 ns | 122.5 ns | ff_hot | extracted core |
+| nrz, half-period error at the best window delay | at most 10 LSB | 3.23 LSB | ss_cold | extracted core |
+| hold, cell 11 of both sub-DACs | at least 0.3 ns | 0.417 ns | ff_hot | extracted core |
+| setup, cell 11 of both sub-DACs | at least 0.3 ns | 0.899 ns | ss_cold | extracted core |
+| window_setup, setup margin at the pins against 1 ns | at least 0.3 ns | 1.85 ns | ff_hot | schematic |
+| window_hold, hold margin at the pins against 2 ns | at least 0.3 ns | 0.49 ns | ss_cold | schematic |
+| switch_hold, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.410 ns | ff_hot | extracted core |
+| switch_setup, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.753 ns | ss_cold | extracted core |
+| switch_skew, spread of the 19 real leaves | at most 5 ps | 4.37 ps | ff_hot | extracted core |
+| core_skew, leaf spread of the core alone (`signoff/kitrel_core.toml`) | at most 5 ps | 4.46 ps (4.31 at tt, 4.02 at ss_cold) | ff_hot | extracted core |
 
 The `wake` figure is set by the settle count (MUTE falls 165 to 175 ns after
-release). The VBN line itself is within 0.6 mV at most 112.5 ns after a
+release). The VBN line itself is within 0.6 mV at most 122.5 ns after a
 release at these corners and 147.5 ns at the crossed corners, so the circuit
 allows a wake of about 150 ns. A one-word lag of sub-DAC B, or swapped halves,
-applied to the tt record reads 97.9 LSB on the `nrz` figure, about ten times
-its limit.
+applied to a tt record of the schematic reads 97.9 LSB on the `nrz` figure,
+about ten times its limit.
 
 Further figures printed by the benches are listed below. They hold no row.
 
 | Figure | Value | Meaning |
 |---|---|---|
-| sine.nrz_error_at_edge_lsb | 7.10 LSB at ss_cold | Half-period error with the windows at the CK edges |
-| sine.nrz_window_delay_ns | 0.18 to 0.22 ns | Window delay that gives the `nrz` figure |
-| sine.half_gain_ratio | 0.996 to 1.001 | Gain of B's half over A's half |
-| sine.cascode_vds_min_mv | 136 mV at ss_cold, 280 mV at tt | Cascode drain-source voltage through the crossings (D7) |
-| sine.lsb_mv, sine.fullscale_mv | 2.48 mV and 633 mV at tt | Differential LSB and full scale (D8) |
+| sine.nrz_error_at_edge_lsb | 12.1 LSB at ss_cold | Half-period error with the windows at the CK edges |
+| sine.nrz_window_delay_ns | 0.27 to 0.37 ns | Window delay that gives the `nrz` figure |
+| sine.half_gain_ratio | 0.992 to 1.006 | Gain of B's half over A's half |
+| sine.cascode_vds_min_mv | 309 mV at ss_cold, 391 mV at tt | Cascode drain-source voltage through the crossings (D7) |
+| sine.lsb_mv, sine.fullscale_mv | 2.45 mV and 624 mV at tt | Differential LSB and full scale (D8) |
 | bias.power_mw | 0.82 mW at ff_hot | Bias generator alone, over its 0.5 mW allocation |
-| CI time | 56.0 min and 196.6 CPU min | Whole `.ci/run` on 8 cores with 4 sign-off runs at a time (the default of `.ci/run`); 8 at a time took 42.7 min and 212 CPU min |
+| CI time | 49.4 min and 173 CPU min | Whole `.ci/run` on 8 cores with 4 sign-off runs at a time, while three wake runs of the crossed corners shared the machine |
 
 The sine bench takes about 35 CPU minutes a corner with the extracted core,
 over the 25-minute aim for one run, and CI takes longer than its 30-minute aim
 on 8 cores. The sine keeps ngspice's default tolerances, because looser ones
 moved its figures (trtol 10 moved the SFDR at tt by 0.66 dB, and reltol 2e-3
-moved the lowest node c by 150 mV and the hold by 57 ps). The wake bench runs
-with reltol 2e-3 and the switching bench with a 40 ps step, each shown at tt
-to leave its figures within 25 ps (`doc/failures.rst`).
+moved the lowest node c by 150 mV and the hold by 57 ps). The wake bench went
+back to the default tolerances too, because reltol 2e-3 made its period
+averages jitter by 5 mV at one crossed corner. The switching bench runs with a
+40 ps step, shown at tt to leave its figures within 25 ps (`doc/failures.rst`).
 
 ## 3 Interface
 
@@ -145,12 +146,17 @@ capture outside the window shows in the output.
 | NRZ period of a word at the output | from 0.5 to 1.5 periods after | falling edge of CLK |
 
 The window bench (`benches/blocks/window.sp`) finds the setup and hold that the
-capture path needs at each corner. It needs a hold of 1.02 ns at ff_hot to
-1.52 ns at ss_cold after the CLK fall. At ff_hot the data must be there
-0.01 ns before the fall, and at tt and ss_cold it may arrive up to 1.00 and
-1.18 ns after it. Its margins against this window are rows of the sign-off and
-are listed in section 2. At the crossed corners the least hold margin is
-0.46 ns (ss_low_hot, `doc/crossed.rst`).
+capture path needs at each corner (schematic, clean-clone CI). It needs a hold
+of 1.02 ns at ff_hot to 1.51 ns at ss_cold after the CLK fall, and the data
+may arrive up to 0.85 ns (ff_hot), 1.00 ns (tt) and 1.18 ns (ss_cold) after
+the fall. Its margins against this window are rows of the sign-off and are
+listed in section 2. The setup at ff_hot moved from 0.01 ns before the fall to
+0.85 ns after it when each flip-flop gained its data delay, which separates Q
+from the pass gate to the switching cell. A `signoff sim` at ff_hot of the
+earlier bench, which holds all 38 flip-flops in place of the clock loads of
+36, reads the same setup margin within 1 ps (1.854 against 1.853 ns). At the crossed corners the least hold margin
+is 0.46 ns (ss_low_hot) and the least setup margin 1.78 ns (ff_high_cold,
+`doc/crossed.rst`).
 
 ## 4 Layout
 
@@ -170,7 +176,7 @@ Every bench of the whole DAC simulates the extracted core. The drawn tree is
 slower than the schematic had estimated (its leaves fall 1.19 ns after CLK at
 tt against 0.69 ns), so each flip-flop delays its data by about 0.3 ns after
 the capture, and the pin window stays where it was. With resistance the leaf
-skew is 8.7 ps at tt against 5 ps, with the tree's supply grid, and stands in
+skew is 5.70 ps at tt against 5 ps, with the tree's supply grid, and stands in
 `signoff/pending`.
 
 ## 5 Use
@@ -198,11 +204,11 @@ check` builds first). Outside CI, `make array-rx CELL=kitrel_core` and `make
 core-rc` extract with resistance, `make clocktree-rx` runs the tree alone with
 resistance, and `make layout-png CELL=kitrel_core` redraws the picture.
 
-The crossed corners run outside CI too. Each block's shortest bench runs at
-twelve crossings of process, supply, temperature and passives, and the figures
-go to `doc/crossed.rst`. The bias, window and switching benches are recorded
-there. The wake bench has not been run on this circuit (see
-`signoff/pending`):
+The crossed corners run outside CI too. Each block's shortest bench (bias,
+pin window, switching and wake) runs at twelve crossings of process, supply,
+temperature and passives (`crossed/kitrel_corners.toml`), and the figures go
+to `doc/crossed.rst`. The core's row `core_skew` also holds in CI at the four
+crossed corners where the leaf skew was once missed:
 
     make crossed
 
