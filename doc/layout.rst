@@ -101,7 +101,7 @@ The drawn tree is slower than the schematic. At tt its leaves fall 1.19 ns
 after CLK against 0.69 ns, so each flip-flop delays its data by about 0.3 ns
 after the capture to keep the data edge in the dump half (``doc/failures.rst``).
 The runs below were made with ``signoff sim`` on this circuit before the
-clean-clone CI run, which repeats the first and third.
+clean-clone CI run, which repeats the first; the sine figures are the CI's.
 
 .. list-table::
    :header-rows: 1
@@ -117,9 +117,9 @@ clean-clone CI run, which repeats the first and third.
        (ss_low_hot), leaf spread at most 4.31 ps (sf_low_hot)
    * - ``core`` at the 3 sign-off and 12 crossed corners
      - leaf spread at most 4.55 ps (sf_low_hot), 2.85 ps at tt
-   * - ``sine`` at tt, ss_cold and ff_hot
-     - SFDR 56.49, 57.66 and 57.75 dBc, power 12.58 mW at tt, NRZ error
-       3.1 to 3.2 LSB, hold of cell 11 0.49, 0.65 and 0.42 ns, 35 to 37 CPU
+   * - ``sine`` at tt, ss_cold and ff_hot (clean-clone CI)
+     - SFDR 56.56, 57.19 and 57.18 dBc, power 12.52 mW at tt, NRZ error
+       3.1 to 3.3 LSB, hold of cell 11 0.50, 0.65 and 0.41 ns, 21 to 23
        minutes a corner
 
 4. Resistive extraction

@@ -52,15 +52,15 @@ configuration ended SIGNOFF OPEN and the core's SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| sfdr_tt, SFDR at typical | at least 45 dBc | 56.49 dBc | tt | extracted core |
-| sfdr, SFDR at every corner | at least 45 dBc | 56.49 dBc (57.66 at ss_cold, 57.75 at ff_hot) | tt | extracted core |
-| power, active power | at most 22 mW | 12.58 mW | tt | extracted core |
+| sfdr_tt, SFDR at typical | at least 45 dBc | 56.56 dBc | tt | extracted core |
+| sfdr, SFDR at every corner | at least 45 dBc | 56.56 dBc (57.19 at ss_cold, 57.18 at ff_hot) | tt | extracted core |
+| power, active power | at most 22 mW | 12.52 mW | tt | extracted core |
 | wake_tt, wake-up at typical | at most 500 ns | 177.5 ns | tt | extracted core |
 | wake, wake-up at every corner | at most 500 ns | 177.5 ns | ss_cold | extracted core |
 | wake_200 (stretch) | at most 200 ns | 177.5 ns, met | ss_cold | extracted core |
 | ipd, power-down current | at most 20 uA | 12.5 uA (tt and ss_cold read the 0.1 uA bound) | ff_hot | extracted core |
-| inl, 8 seeds | at most 1 LSB | 0.201 LSB | tt | extracted core |
-| dnl, 8 seeds | at most 0.5 LSB | 0.108 LSB | tt | extracted core |
+| inl, 8 seeds | at most 1 LSB | 0.176 LSB | tt | extracted core |
+| dnl, 8 seeds | at most 0.5 LSB | 0.125 LSB | tt | extracted core |
 | sfdr_model, model to Nyquist | at least 48 dBc | not built | | model |
 | model_agree | at most 3 dB | not built | | model |
 | seq_bench, seq_reset, flow rows | | not built | | logic |
@@ -74,17 +74,17 @@ corner unless a corner is named.
 | bias_vbn_settle, VBN within 0.3 mV | at most 150 ns | 109.2 ns | ss_cold | schematic |
 | bias_vcas_settle, VCAS within 1 % | at most 75 ns | 46.4 ns | ss_cold | schematic |
 | resampling_runs, leaf CK edges a period after a real wake | exactly 1 | 1 | every corner | extracted core |
-| wake_excursion, outside the mute and host codes | at most 1 LSB | 0.73 LSB | ss_cold | extracted core |
+| wake_excursion, outside the mute and host codes | at most 1 LSB | 0.69 LSB | ss_cold | extracted core |
 | wake_vbn_settle, VBN within 0.6 mV after any release | at most 160 ns | 122.5 ns | ff_hot | extracted core |
-| nrz, half-period error at the best window delay | at most 10 LSB | 3.23 LSB | ss_cold | extracted core |
-| hold, cell 11 of both sub-DACs | at least 0.3 ns | 0.417 ns | ff_hot | extracted core |
-| setup, cell 11 of both sub-DACs | at least 0.3 ns | 0.899 ns | ss_cold | extracted core |
+| nrz, half-period error at the best window delay | at most 10 LSB | 3.27 LSB | ss_cold | extracted core |
+| hold, cell 11 of both sub-DACs | at least 0.3 ns | 0.410 ns | ff_hot | extracted core |
+| setup, cell 11 of both sub-DACs | at least 0.3 ns | 0.886 ns | ss_cold | extracted core |
 | window_setup, setup margin at the pins against 1 ns | at least 0.3 ns | 1.85 ns | ff_hot | schematic |
 | window_hold, hold margin at the pins against 2 ns | at least 0.3 ns | 0.49 ns | ss_cold | schematic |
-| switch_hold, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.410 ns | ff_hot | extracted core |
-| switch_setup, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.753 ns | ss_cold | extracted core |
-| switch_skew, spread of the 19 real leaves | at most 5 ps | 4.37 ps | ff_hot | extracted core |
-| core_skew, leaf spread of the core alone (`signoff/kitrel_core.toml`) | at most 5 ps | 4.46 ps (4.31 at tt, 4.02 at ss_cold) | ff_hot | extracted core |
+| switch_hold, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.413 ns | ff_hot | extracted core |
+| switch_setup, cells 0 and 18 of both sub-DACs | at least 0.3 ns | 0.749 ns | ss_cold | extracted core |
+| switch_skew, spread of the 19 real leaves | at most 5 ps | 2.87 ps (2.71 at tt, 2.15 at ss_cold) | ff_hot | extracted core |
+| core_skew, leaf spread of the core alone (`signoff/kitrel_core.toml`) | at most 5 ps | 4.55 ps (2.85 at tt, 2.63 at ss_cold, 3.20 at ff_hot, 3.68 at sf_low_cold, 3.97 at sf_high_hot, 2.68 at fs_low_hot) | sf_low_hot | extracted core |
 
 The `wake` figure is set by the settle count (MUTE falls 165 to 175 ns after
 release). The VBN line itself is within 0.6 mV at most 122.5 ns after a
@@ -97,17 +97,17 @@ Further figures printed by the benches are listed below. They hold no row.
 
 | Figure | Value | Meaning |
 |---|---|---|
-| sine.nrz_error_at_edge_lsb | 12.1 LSB at ss_cold | Half-period error with the windows at the CK edges |
+| sine.nrz_error_at_edge_lsb | 11.7 LSB at ss_cold | Half-period error with the windows at the CK edges |
 | sine.nrz_window_delay_ns | 0.27 to 0.37 ns | Window delay that gives the `nrz` figure |
-| sine.half_gain_ratio | 0.992 to 1.006 | Gain of B's half over A's half |
-| sine.cascode_vds_min_mv | 309 mV at ss_cold, 391 mV at tt | Cascode drain-source voltage through the crossings (D7) |
-| sine.lsb_mv, sine.fullscale_mv | 2.45 mV and 624 mV at tt | Differential LSB and full scale (D8) |
+| sine.half_gain_ratio | 0.994 to 1.006 | Gain of B's half over A's half |
+| sine.cascode_vds_min_mv | 304 mV at ss_cold, 384 mV at tt | Cascode drain-source voltage through the crossings (D7) |
+| sine.lsb_mv, sine.fullscale_mv | 2.44 mV and 623 mV at tt | Differential LSB and full scale (D8) |
 | bias.power_mw | 0.82 mW at ff_hot | Bias generator alone, over its 0.5 mW allocation |
-| CI time | 49.4 min and 173 CPU min | Whole `.ci/run` on 8 cores with 4 sign-off runs at a time, while three wake runs of the crossed corners shared the machine |
+| CI time | 41.0 min and 135 CPU min | Whole `.ci/run` on 8 cores with 4 sign-off runs at a time, while three wake runs of the crossed corners shared the machine |
 
-The sine bench takes about 35 CPU minutes a corner with the extracted core,
-over the 25-minute aim for one run, and CI takes longer than its 30-minute aim
-on 8 cores. The sine keeps ngspice's default tolerances, because looser ones
+In this CI run each sine run took 21 to 23 minutes and each wake run 13
+minutes (one core each, from deck to log), within the 25-minute aim for one
+run, and the whole CI took 41 minutes, over its 30-minute aim on 8 cores. The sine keeps ngspice's default tolerances, because looser ones
 moved its figures (trtol 10 moved the SFDR at tt by 0.66 dB, and reltol 2e-3
 moved the lowest node c by 150 mV and the hold by 57 ps). The wake bench went
 back to the default tolerances too, because reltol 2e-3 made its period
@@ -214,7 +214,11 @@ crossed corners where the leaf skew was once missed:
 
 The mismatch survey runs outside CI too. It simulates 32 INL seeds and 8 sine
 seeds at tt, none of them a seed of the sign-off rows, and writes each seed's
-figures with the worst and the mean to `doc/mismatch.rst`:
+figures with the worst and the mean to `doc/mismatch.rst`. On this design the
+worst of 32 seeds reads an INL of 0.264 LSB and a DNL of 0.136 LSB, and the
+worst of 8 sine seeds 56.38 dBc (mean 56.84 dBc), all on the extracted core
+(`make mismatch-inl MISMATCH_CORES=2`, `make mismatch-sine MISMATCH_CORES=5`
+and the gatherer of `make mismatch`):
 
     make mismatch
 
