@@ -373,3 +373,10 @@ models as the sign-off benches.
        which costs about 45 % more time per run.
      - ``make crossed`` (wake part), then ngspice on copies of its deck at
        sf_high_cold, as run and with the default tolerance
+   * - On the core extracted with resistance, seeds 5 and 7 of the INL sweep
+       stopped in the sweep of sub-DAC B: the bench's own check found that
+       the nodes it holds had moved, and no table was written.
+     - Not found yet. Both seeds needed gmin stepping at many codes and ran
+       for more than 40 minutes; the other six ran to the end.
+     - Not mended (``signoff/pending``, core_resistive_extraction).
+     - ``signoff sim rc/kitrel_rc.toml inl --corner tt --samples 8``

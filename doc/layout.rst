@@ -158,6 +158,12 @@ resistance (``rc/kitrel_rc.toml``).
      - 5.70 ps, worst of the four edges (8.71 ps with the earlier dummy
        loads of the light cells, 26.2 ps before the tree's supply grid)
      - ``signoff sim rc/kitrel_rc.toml core --corner tt``
+   * - INL and DNL with resistance, worst of 6 of the 8 seeds
+     - 0.184 and 0.129 LSB (seeds 1 and 6; 0.176 and 0.125 LSB
+       without resistance in CI). Seeds 5 and 7 stopped in the sweep of
+       sub-DAC B, whose own check found its held nodes moved, and wrote no
+       table.
+     - ``signoff sim rc/kitrel_rc.toml inl --corner tt --samples 8``
 
 The leaf skew with resistance first read 26.2 ps. Each row of the tree had
 met1 rails of 0.48 um over 326 um, about 85 ohm end to end, with VDD fed only
