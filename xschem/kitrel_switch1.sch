@@ -33,7 +33,7 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l10 lab=CKD}
 C {lab_pin.sym} 1320 30 0 0 {name=l11 lab=C}
 C {lab_pin.sym} 1320 0 0 0 {name=l12 lab=VSS}
-T {dump: 8 um as the pass device, so C holds its level} 1360 40 0 0 0.2 0.2 {}
+T {dump: as the pass device, so C holds its level} 1360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MSP W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l13 lab=OUTP}
 C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=DP}
