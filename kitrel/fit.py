@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from kitrel import MeasurementError
+from kitrel import MeasurementError, print_figures
 from kitrel.readout import crossings, read_table, window_average
 
 # ------------------------------------------------------------------------------
@@ -774,19 +774,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kitrel.fit")
     parser.add_argument("rundir")
     arguments = parser.parse_args(argv)
-    try:
-        _, figures = fit(arguments.rundir)
-        figures = {name: float(value) for name, value in figures.items()}
-    except (MeasurementError, OSError) as error:
-        print(f"fit: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"fit: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("fit", lambda: fit(arguments.rundir)[1])
 
 
 if __name__ == "__main__":

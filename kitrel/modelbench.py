@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kitrel import MeasurementError
+from kitrel import MeasurementError, print_figures
 from kitrel import model
 from kitrel.blocks import run_blocks
 from kitrel.fit import fit
@@ -226,22 +226,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     root = Path.cwd()
 
-    try:
+    def measure():
         rundir, header, netlist = environment()
-        figures = bench(root, rundir, header, netlist, arguments.stimulus,
-                        transistors=not tones_only(root))
-        figures = {name: float(value) for name, value in figures.items()}
-    except (MeasurementError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
+        return bench(root, rundir, header, netlist, arguments.stimulus,
+                     transistors=not tones_only(root))
 
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model", measure)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kitrel import MeasurementError
+from kitrel import MeasurementError, print_figures
 from kitrel.linearity import endpoint_fit, worst
 from kitrel.readout import (clock_windows, crossings, half_averages, period_averages,
                             read_table, window_average)
@@ -412,20 +412,8 @@ def main(argv=None):
         print(f"post {arguments.bench}: no run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
         return 1
 
-    try:
-        figures = MEASURES[arguments.bench](arguments.rundir, arguments.vector)
-        figures = {name: float(value) for name, value in figures.items()}
-    except (MeasurementError, OSError) as error:
-        print(f"post {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"post {arguments.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"post {arguments.bench}",
+                         lambda: MEASURES[arguments.bench](arguments.rundir, arguments.vector))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kitrel import MeasurementError
+from kitrel import MeasurementError, print_figures
 from kitrel.readout import crossings, read_table
 
 VDD_DEFAULT = 1.8
@@ -201,20 +201,8 @@ def main(argv=None):
               file=sys.stderr)
         return 1
 
-    try:
-        figures = MEASURES[arguments.bench](arguments.rundir)
-        figures = {name: float(value) for name, value in figures.items()}
-    except (MeasurementError, OSError) as error:
-        print(f"timing {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"timing {arguments.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"timing {arguments.bench}",
+                         lambda: MEASURES[arguments.bench](arguments.rundir))
 
 
 if __name__ == "__main__":
