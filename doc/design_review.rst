@@ -254,9 +254,13 @@ column names the bench or test that covers each case. Where that bench has not r
        settings of the sine deck were compared with a five times tighter run
        at tt and ss_cold (``doc/sine_settings.rst``); none that is cheaper
        stays within 0.2 dB of the defaults at both corners, so the deck keeps
-       them. CI starts at most four sign-off runs at a time, since whole-DAC
-       runs are bound by memory bandwidth. Not met yet: CI's CPU time
-       (``signoff/pending``).
+       them. On the machine that runs CI here a whole-DAC run costs the
+       same CPU time alone as with three others, about 33 minutes a sine
+       run, so the eight whole-DAC runs that the rows need cost about 231
+       CPU minutes. The 200-minute aim is out of reach, unmet, with three
+       recorded attempts (``doc/attempts/ci_cpu_time-1.rst`` to ``-3``).
+       CI starts at most four sign-off runs at a time, which holds the
+       whole-DAC runs to about 10 GB.
      - CPU minutes and wall time printed at the end of ``.ci/run``
    * - M3
      - The fit needs scipy, which ``.ci/run`` did not install.

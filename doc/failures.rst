@@ -467,14 +467,18 @@ models as the sign-off benches.
        The default run's excess period error at ss_cold is numerical: gear
        at the same tolerance and the model read 0.20 and 0.22 LSB rms, and a
        looser trapezoidal run (trtol 10) read 53.1 dBc there.
-     - None found yet. Gear at a relative tolerance of 4e-3 took a fifth
-       off the iterations and stayed within 0.10 dB of the tight run at tt,
-       but its ss_cold figure moved between 55.7 and 56.7 dBc with the
-       start-up file alone, so the deck keeps the trapezoidal defaults. CI
-       runs at most four sign-off runs at a time.
+     - None. Gear at a relative tolerance of 4e-3 took a fifth off the
+       iterations and stayed within 0.10 dB of the tight run at tt, but its
+       ss_cold figure moved between 55.7 and 56.7 dBc with the start-up file
+       alone, so the deck keeps the trapezoidal defaults. A run costs the
+       same alone as with three others beside it (25 ms a Newton
+       iteration), so the eight whole-DAC runs that the rows need cost about
+       231 CPU minutes, and the aim stays out of reach, unmet
+       (``doc/attempts/ci_cpu_time-1.rst`` to ``-3``).
      - Copies of the CI run's sine folders at tt and ss_cold with ten
-       settings, and a clean-clone CI run with gear at 4e-3
-       (``doc/sine_settings.rst``)
+       settings, a clean-clone CI run with gear at 4e-3
+       (``doc/sine_settings.rst``), and the sine deck's first 200 ns run
+       alone beside a clean-clone CI run's four at once
    * - The CI run that was meant to start one sign-off run a core did not
        finish within 120 minutes, and a later clean-clone run showed
        ``signoff run -j 1``.

@@ -134,24 +134,22 @@ Further figures printed by the benches are listed below. They hold no row.
 | sine.half_gain_ratio | 0.994 to 1.007 | Gain of B's half over A's half |
 | sine.cascode_vds_min_mv | 305 mV at ss_cold, 384 mV at tt | Cascode drain-source voltage through the crossings (D7) |
 | sine.lsb_mv, sine.fullscale_mv | 2.44 mV and 623 mV at tt | Differential LSB and full scale (D8) |
-| CI time | 117 min and 326 CPU min | Whole `.ci/run` on 8 cores with four sign-off runs at a time, while three model records shared the machine for most of it | Whole `.ci/run` on 8 cores |
+| CI time | 112 min and 320 CPU min; 102 min and 292 CPU min | Whole clean-clone `.ci/run` on 8 cores, four sign-off runs at a time: this design beside up to four whole-DAC runs of the crossed-corner and mismatch records; the landed run before it (same circuit and benches) alone |
 
-The CPU time is over the aim of 200 minutes (`signoff/pending`). CI makes
-five whole-DAC sine runs (three sine runs and the model bench's own at tt and
-ss_cold) and three wake runs. Each whole-DAC run is bound by memory
-bandwidth: the design review measured 21 to 23 CPU minutes a sine run with
-four at once on an 8-core machine and 38 to 40 with eight. `.ci/run` starts
-at most four sign-off runs at a time. The submission before this one meant to
-start one a core, but `nproc` answered OMP_NUM_THREADS=1, so the sign-off
-started one simulation at a time (a clean clone here showed `signoff run
--j 1`), and that CI run did not finish within 120 minutes. Ten simulator
-settings of the sine deck were compared with a run at a five times tighter
-tolerance at tt and ss_cold (`doc/sine_settings.rst`). The defaults are
-within 0.34 dB of it; no cheaper setting stays within 0.2 dB of the defaults
-at both corners, and gear at 4e-3, a fifth cheaper, read 55.7 or 56.7 dBc at
-ss_cold depending on the start-up file alone. The deck keeps the defaults. It
-plays four lead-in words in place of ten, which moved its figures at tt by at
-most 0.01 dB and 1 ps.
+CI's CPU time is over the aim of 200 minutes, and it is recorded as out of
+reach (`signoff/pending`, `doc/attempts/ci_cpu_time-1.rst` to `-3`). CI
+makes eight whole-DAC transients: the sine bench at three corners, the model
+bench's own sine run at tt and ss_cold, and the wake bench at three corners.
+On the machine that runs CI here a Newton iteration of the whole DAC costs
+25 ms, alone or with three other runs beside it, so a sine run of about
+81 000 iterations costs 33 CPU minutes, a wake run 22, and the eight together
+about 231 before any block run, INL sample, layout check or test. Ten
+simulator settings of the sine deck were compared with a run at a five times
+tighter tolerance at tt and ss_cold (`doc/sine_settings.rst`). No cheaper
+setting stays within 0.2 dB of the defaults at both corners, and the deck
+keeps them. It plays four lead-in words in place of ten, which moved its
+figures at tt by at most 0.01 dB and 1 ps. `.ci/run` starts at most four
+sign-off runs at a time, because each whole-DAC run holds about 2.4 GB.
 
 The model meets its rows with a wide margin. At 63 cycles in 128 samples at
 ss_cold (`doc/model_nyquist.rst`) the transistors read 52.15 dBc and the
