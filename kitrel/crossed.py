@@ -10,8 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kitrel import MeasurementError
-from kitrel.mismatch import (column, list_table, netlist_sentence, quoted, read_summary,
-                             read_values, relative, units_and_netlists)
+from kitrel.mismatch import (EXTRACTED_CORE, column, list_table, netlist_sentence, quoted,
+                             read_summary, read_values, relative, units_and_netlists)
 
 GENERATOR = "kitrel/crossed.py"
 
@@ -20,6 +20,14 @@ BENCHES = {
     "window":    "Capture window at the pins",
     "switching": "Switching cells and leaf skew",
     "wake":      "Whole-DAC wake-up",
+}
+
+# What each bench's runs simulate, from the cells that its configuration lists
+CONTENTS = {
+    "bias":      "Each run simulates the bias generator's schematic.",
+    "window":    "Each run simulates the schematics of the clock block and the latches.",
+    "switching": EXTRACTED_CORE,
+    "wake":      EXTRACTED_CORE,
 }
 
 
@@ -88,7 +96,8 @@ def bench_section(index, name, result, corners):
 
     lines += [textwrap.fill(
         f"The ``{name}`` bench ran once at each of the {len(corners)} corners in "
-        f"``{relative(result.folder)}``. {netlist_sentence(result.netlists)} The table below "
+        f"``{relative(result.folder)}``. {CONTENTS[name]} {netlist_sentence(result.netlists)} "
+        "The table below "
         "gives the figure of each row at each corner, as signoff sim wrote it in "
         "``spec/values.csv``.", 80), ""]
     rows = list(result.figures)

@@ -27,11 +27,16 @@ class Part:
     title: str
     bench: str
     corner: str
+    contents: str
 
+
+# What each bench's runs simulate, from the cells that its configuration lists
+EXTRACTED_CORE = ("Each run simulates the drawn core's extracted netlist (capacitance only) "
+                  "with the schematics of the other blocks.")
 
 PARTS = (
-    Part("inl",  "Static linearity", "inl",  "tt"),
-    Part("sine", "Sine at tt",       "sine", "tt"),
+    Part("inl",  "Static linearity", "inl",  "tt", EXTRACTED_CORE),
+    Part("sine", "Sine at tt",       "sine", "tt", EXTRACTED_CORE),
 )
 
 
@@ -202,10 +207,11 @@ def column(row, units):
 
 
 def netlist_sentence(netlists):
+    """signoff sim's netlist column, quoted as its label."""
     if len(netlists) == 1:
-        return f"Every figure was taken on the {next(iter(netlists))} netlists."
-    parts = [f"{', '.join(rows)} on the {netlist} netlists" for netlist, rows in netlists.items()]
-    return "The figures were taken as follows: " + "; ".join(parts) + "."
+        return f"The netlist column of signoff sim's table reads {next(iter(netlists))} for every figure."
+    parts = [f"{netlist} for {', '.join(rows)}" for netlist, rows in netlists.items()]
+    return "The netlist column of signoff sim's table reads " + "; ".join(parts) + "."
 
 
 def quoted(summary):
@@ -221,7 +227,7 @@ def part_section(number, part, survey):
     seeds = survey.seeds
     lines += [textwrap.fill(
         f"The ``{part.bench}`` bench ran {len(seeds)} samples at {part.corner}, seeds "
-        f"{seeds[0]} to {seeds[-1]}, in ``{relative(survey.folder)}``. "
+        f"{seeds[0]} to {seeds[-1]}, in ``{relative(survey.folder)}``. {part.contents} "
         f"{netlist_sentence(survey.netlists)} The table below gives the figure of each sampled "
         "row at each seed, as signoff sim wrote it in ``spec/values.csv``.", 80), ""]
     rows = list(survey.sampled)

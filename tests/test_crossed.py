@@ -105,8 +105,7 @@ def test_row_without_unit_and_mixed_netlists(tmp_path):
     text = output.read_text()
     assert "     - resampling_runs\n     - wake_vbn_settle (ns)\n" in text
     assert "   * - fs_high_hot\n     - 1\n     - 140.25\n" in text
-    assert "resampling_runs on the layout netlists" in " ".join(text.split())
-    assert "wake_vbn_settle on the schematic netlists" in " ".join(text.split())
+    assert "layout for resampling_runs; schematic for wake_vbn_settle." in " ".join(text.split())
 
 
 def test_document_names_generator_and_marks_benches_not_run(tmp_path):
@@ -117,7 +116,8 @@ def test_document_names_generator_and_marks_benches_not_run(tmp_path):
     assert "kitrel/crossed.py" in "".join(text.splitlines()[:4])
     assert "generated" in text.splitlines()[1]
     assert "The ``wake`` bench has not been run at the crossed corners." in text
-    assert "Every figure was taken on the schematic netlists." in " ".join(text.split())
+    assert "netlist column of signoff sim's table reads schematic for every figure." in " ".join(text.split())
+    assert "Each run simulates the bias generator's schematic." in " ".join(text.split())
 
 
 def test_corner_table_from_configuration(tmp_path):

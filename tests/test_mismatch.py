@@ -102,7 +102,8 @@ def test_document_names_generator_and_marks_sine_not_run(tmp_path):
     text = output.read_text()
     assert "kitrel/mismatch.py" in "".join(text.splitlines()[:4])
     assert "seeds 10001 to 10003" in text
-    assert "Every figure was taken on the layout netlists." in " ".join(text.split())
+    assert "netlist column of signoff sim's table reads layout for every figure." in " ".join(text.split())
+    assert "drawn core's extracted netlist (capacitance only)" in " ".join(text.split())
     assert "The sine part has not been run yet." in text
 
 

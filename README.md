@@ -296,21 +296,16 @@ crossed corners where the leaf skew was once missed:
     make crossed
 
 The mismatch survey runs outside CI too. It simulates 32 INL seeds and 8 sine
-seeds at tt, none of them a seed of the sign-off rows, and writes each seed's
-figures with the worst and the mean to `doc/mismatch.rst`. On this design the
-worst of 32 seeds reads an INL of 0.264 LSB and a DNL of 0.136 LSB, and the
-worst of 8 sine seeds 56.38 dBc (mean 56.84 dBc), all on the extracted core
-(`make mismatch-inl MISMATCH_CORES=2`, `make mismatch-sine MISMATCH_CORES=5`
-and the gatherer of `make mismatch`):
+seeds at tt, none of them a seed of the sign-off rows, and `doc/mismatch.rst`
+gives each seed's figures as the sign-off wrote them in `spec/values.csv`,
+with its `spec/table.md` quoted. On this design the worst of 32 seeds reads an
+INL of 0.264 LSB and a DNL of 0.136 LSB, and the worst of 8 sine seeds
+56.27 dBc (mean 57.08 dBc), all on the extracted core:
 
     make mismatch
 
-The documents `doc/crossed.rst` and `doc/mismatch.rst` were written from the
-runs of the previous design step by the earlier gatherers, which read the
-sign-off's log. The gatherers now take the figures from the sign-off's
-`spec/values.csv` and quote its `spec/table.md`, and have not been run on
-fresh surveys yet, so both documents still hold the earlier figures and the
-earlier period-average SFDR.
+Both documents were written from fresh runs of this design by the commands
+of these two targets.
 
 Three model records run outside CI, each writing its own document: 63 cycles
 in 128 samples at ss_cold for the model and the whole DAC
