@@ -323,7 +323,9 @@ column names the bench or test that covers each case. Where that bench has not r
      - minor
      - ``kitrel/crossed.py`` and ``kitrel/mismatch.py`` take figures only
        from ``spec/values.csv`` and quote ``spec/table.md`` as it stands.
-     - ``tests/test_crossed.py``, ``tests/test_mismatch.py``
+       Both documents were written anew by them from fresh runs.
+     - ``tests/test_crossed.py``, ``tests/test_mismatch.py``,
+       ``make crossed``, ``make mismatch``
    * - R16
      - A PD pulse of 3 ns while awake restarts the whole wake, a 175 ns
        outage of the line.
