@@ -12,9 +12,9 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all netlist cells rtl stimulus array array-rx layout-png row clocktree clocktree-rx \
-        core core-rc test check sine mismatch mismatch-inl mismatch-sine clean model
+        core core-rc test check sine mismatch mismatch-inl mismatch-sine clean model seq
 
-all: netlist cells rtl stimulus model
+all: netlist cells rtl stimulus model seq
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -110,6 +110,31 @@ $(MODEL)/kitrel_model: $(MODELSRC)
 	             --top-module kitrel_model_run -Mdir $$obj -o $$obj/kitrel_model $(MODELSRC) \
 	             > $$obj.log 2>&1 || { cat $$obj.log; rm -rf $$obj $$obj.log; exit 1; }; } \
 	    && mv -f $$obj/kitrel_model $@ && mv -f $$obj.log $(MODEL)/verilator.log && rm -rf $$obj
+
+# ------------------------------------------------------------------------------
+# Sequencer testbenches
+# ------------------------------------------------------------------------------
+# Verilator runs the sequencer around the model, Icarus the reset test from
+# unknown state. Both build in a scratch directory like the model.
+
+IVERILOG   ?= iverilog
+SEQ        := $(BUILD)/seq
+SEQSRC     := benches/seq/kitrel_seq_bench.sv $(SEQUENCER) rtl/kitrel_model.sv
+RESETSRC   := benches/seq/kitrel_seq_reset.sv $(SEQUENCER)
+
+seq: $(SEQ)/kitrel_seq_bench $(SEQ)/kitrel_seq_reset.vvp
+
+$(SEQ)/kitrel_seq_bench: $(SEQSRC)
+	@mkdir -p $(@D)
+	@obj=$(abspath $(SEQ))/obj.$$$$ && rm -rf $$obj && echo "verilator $(SEQSRC)" \
+	    && { $(VERILATOR) --binary --timing --sched-zero-delay -j 2 -O3 --quiet-stats \
+	             -CFLAGS -O2 --top-module kitrel_seq_bench -Mdir $$obj -o $$obj/kitrel_seq_bench \
+	             $(SEQSRC) > $$obj.log 2>&1 || { cat $$obj.log; rm -rf $$obj $$obj.log; exit 1; }; } \
+	    && mv -f $$obj/kitrel_seq_bench $@ && mv -f $$obj.log $(SEQ)/verilator.log && rm -rf $$obj
+
+$(SEQ)/kitrel_seq_reset.vvp: $(RESETSRC)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@.$$$$ -s kitrel_seq_reset $(RESETSRC) && mv -f $@.$$$$ $@
 
 # ------------------------------------------------------------------------------
 # Unit array layout

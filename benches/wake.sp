@@ -100,12 +100,12 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save clk pd outp outn vdd#branch xdac.vbn xdac.vcas xdac.xcore.ck17
+save clk pd ben ren mute outp outn vdd#branch xdac.vbn xdac.vcas xdac.xcore.ck17
 tran 0.5n 800n
 let vbn = v(xdac.vbn)
 let vcas = v(xdac.vcas)
 let ck = v(xdac.xcore.ck17)
-wrdata wake.txt v(pd) v(clk) v(outp) v(outn) i(vdd) vbn vcas ck
+wrdata wake.txt v(pd) v(clk) v(outp) v(outn) i(vdd) vbn vcas ck v(ben) v(ren) v(mute)
 .endc
 
 .end

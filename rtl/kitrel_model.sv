@@ -96,6 +96,159 @@ module kitrel_model (
         return value[GLOBALS + (field * SIDES + side) * CELLS + k];
     endfunction
 
+    // ------------------------------------------------------------------------------
+    // Text
+    // ------------------------------------------------------------------------------
+
+    function automatic bit is_space(input byte c);
+        return c == " " || c == "\t" || c == "\r" || c == "\n";
+    endfunction
+
+    function automatic bit is_digit(input byte c);
+        return c >= "0" && c <= "9";
+    endfunction
+
+    function automatic string trim(input string text);
+        int first, last;
+        first = 0;
+        last  = text.len() - 1;
+        while (first <= last && is_space(text[first]))
+            first++;
+        while (last >= first && is_space(text[last]))
+            last--;
+        return first > last ? "" : text.substr(first, last);
+    endfunction
+
+    function automatic string strip_comment(input string text);
+        for (int i = 0; i < text.len(); i++)
+            if (text[i] == "#")
+                return i == 0 ? "" : text.substr(0, i - 1);
+        return text;
+    endfunction
+
+    function automatic bit has_space(input string text);
+        for (int i = 0; i < text.len(); i++)
+            if (is_space(text[i]))
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    function automatic bit is_integer(input string text);
+        if (text.len() == 0)
+            return 1'b0;
+        for (int i = 0; i < text.len(); i++)
+            if (!is_digit(text[i]))
+                return 1'b0;
+        return 1'b1;
+    endfunction
+
+    // Decimal number with optional sign, fraction and exponent
+    function automatic bit is_number(input string text);
+        int i, mantissa, exponent;
+        i        = 0;
+        mantissa = 0;
+        exponent = 0;
+        if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+            i++;
+        while (i < text.len() && is_digit(text[i])) begin
+            i++;
+            mantissa++;
+        end
+        if (i < text.len() && text[i] == ".") begin
+            i++;
+            while (i < text.len() && is_digit(text[i])) begin
+                i++;
+                mantissa++;
+            end
+        end
+        if (mantissa == 0)
+            return 1'b0;
+        if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+            i++;
+            if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+                i++;
+            while (i < text.len() && is_digit(text[i])) begin
+                i++;
+                exponent++;
+            end
+            if (exponent == 0)
+                return 1'b0;
+        end
+        return i == text.len();
+    endfunction
+
+    function automatic bit is_finite(input real number);
+        return number == number && number - number == 0.0;
+    endfunction
+
+    // ------------------------------------------------------------------------------
+    // Parameter file
+    // ------------------------------------------------------------------------------
+
+    // Next line that holds more than a comment, trimmed; 0 at the end of the file
+    function automatic bit next_line(input int fd, inout int line_number, output string line);
+        while ($fgets(line, fd) != 0) begin
+            line_number++;
+            line = trim(strip_comment(line));
+            if (line.len() != 0)
+                return 1'b1;
+        end
+        return 1'b0;
+    endfunction
+
+    task automatic read_parameters(input string path);
+        int    fd, line_number, index, split, missing;
+        int    seen [];
+        string line, name, text;
+        real   number;
+
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "%s: cannot open parameter file", path);
+        seen = new[parameter_count()];
+
+        line_number = 0;
+        while (next_line(fd, line_number, line)) begin
+            split = -1;
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] == "=") begin
+                    if (split >= 0)
+                        $fatal(1, "%s:%0d: more than one '='", path, line_number);
+                    split = i;
+                end
+            if (split <= 0 || split == line.len() - 1)
+                $fatal(1, "%s:%0d: not a 'name = value' line", path, line_number);
+
+            name = trim(line.substr(0, split - 1));
+            text = trim(line.substr(split + 1, line.len() - 1));
+            if (name.len() == 0 || has_space(name) || !is_number(text))
+                $fatal(1, "%s:%0d: not a 'name = value' line", path, line_number);
+
+            index = parameter_index(name);
+            if (index < 0)
+                $fatal(1, "%s:%0d: unknown parameter %s", path, line_number, name);
+            if (seen[index] != 0)
+                $fatal(1, "%s:%0d: %s repeated (first on line %0d)", path, line_number, name,
+                       seen[index]);
+
+            number = text.atoreal();
+            if (!is_finite(number))
+                $fatal(1, "%s:%0d: %s = %s is not finite", path, line_number, name, text);
+            seen[index] = line_number;
+            set_parameter(index, number);
+        end
+        $fclose(fd);
+
+        missing = 0;
+        foreach (seen[i])
+            if (seen[i] == 0) begin
+                $fdisplay(32'h8000_0002, "%s: no value for %s", path, parameter_name(i));
+                missing++;
+            end
+        if (missing > 0)
+            $fatal(1, "%s: %0d parameters missing", path, missing);
+    endtask
+
     task automatic unpack_parameters();
         period   = value[0];
         vdd_load = value[1];
@@ -222,6 +375,23 @@ module kitrel_model (
     endtask
 
     // ------------------------------------------------------------------------------
+    // Power-down controls
+    // ------------------------------------------------------------------------------
+    // The defaults give the awake DAC. A bias below 1 scales every cell's current
+    // and conductance, as the VBN line sets them during a wake. With the
+    // resampling clock held, A passes and B dumps, as the stopped splitter leaves
+    // them. Mute plays the mid-scale code at the drivers, while the flip-flops
+    // keep capturing the host words.
+
+    localparam int MUTE_CODE = 128;
+
+    real bias;
+    bit  enabled;
+    bit  held;
+    bit  muted;
+    int  captured [SIDES];
+
+    // ------------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------------
 
@@ -245,6 +415,12 @@ module kitrel_model (
         period_index = 0;
         event_index  = 0;
         primed       = 1'b0;
+        bias         = 1.0;
+        enabled      = 1'b1;
+        held         = 1'b0;
+        muted        = 1'b0;
+        captured[0]  = 0;
+        captured[1]  = 0;
         vp           = vdd_load;
         vn           = vdd_load;
         for (int s = 0; s < SIDES; s++)
@@ -264,9 +440,37 @@ module kitrel_model (
     // Edges
     // ------------------------------------------------------------------------------
 
-    task automatic load_word(input int side, input int word);
+    task automatic drive_data(input int side);
+        int code;
+        code = muted ? MUTE_CODE : captured[side];
         for (int k = 0; k < CELLS; k++)
-            data[side][k] = cell_bit(words[word], k);
+            data[side][k] = cell_bit(code, k);
+    endtask
+
+    // The flip-flops clear while the bias is off
+    task automatic load_word(input int side, input int word);
+        captured[side] = enabled ? words[word] : 0;
+        drive_data(side);
+    endtask
+
+    // Takes effect from the model's present time, so advance to it first
+    task automatic set_controls(input bit bias_enable, input bit clock_enable, input bit mute,
+                                input real bias_level);
+        if (!(bias_level >= 0.0) || bias_level - bias_level != 0.0)
+            $fatal(1, "kitrel_model: bias level %g is not a finite non-negative number",
+                   bias_level);
+        enabled = bias_enable;
+        held    = !clock_enable;
+        bias    = bias_enable ? bias_level : 0.0;
+        if (!bias_enable) begin
+            captured[0] = 0;
+            captured[1] = 0;
+        end
+        if (mute != muted || !bias_enable) begin
+            muted = mute;
+            drive_data(0);
+            drive_data(1);
+        end
     endtask
 
     // Edge charge enters the side that the data select, as an impulse
@@ -295,11 +499,13 @@ module kitrel_model (
                 load_word(side, word);
             PASS_ON: begin
                 pass[side][k] = 1'b1;
-                edge_charge(side, k, q[side][k]);
+                if (!held)
+                    edge_charge(side, k, q[side][k] * bias);
             end
             default: begin
                 pass[side][k] = 1'b0;
-                edge_charge(side, k, -q[side][k]);
+                if (!held)
+                    edge_charge(side, k, -q[side][k] * bias);
             end
         endcase
     endtask
@@ -347,6 +553,7 @@ module kitrel_model (
         real target_p, target_n, mean_p, mean_n, fraction, a;
         real conductance_p, conductance_n, total_p, total_n, pole_p, pole_n, decay_p, decay_n;
         real source_p, source_n, transient_p, transient_n, settled_p, settled_n;
+        bit  on;
 
         if (span <= 0.0)
             return;
@@ -356,8 +563,9 @@ module kitrel_model (
         conductance_n = 0.0;
         for (int s = 0; s < SIDES; s++)
             for (int k = 0; k < CELLS; k++) begin
-                target_p = (pass[s][k] && data[s][k])  ? 1.0 : 0.0;
-                target_n = (pass[s][k] && !data[s][k]) ? 1.0 : 0.0;
+                on       = held ? s == 0 : pass[s][k];
+                target_p = (on && data[s][k])  ? 1.0 : 0.0;
+                target_n = (on && !data[s][k]) ? 1.0 : 0.0;
                 if (tc[s][k] > 0.0) begin
                     a                = span / tc[s][k];
                     cell_decay[s][k] = $exp(-a);
@@ -369,8 +577,8 @@ module kitrel_model (
                     mean_p           = target_p;
                     mean_n           = target_n;
                 end
-                conductance_p += mean_p * g[s][k];
-                conductance_n += mean_n * g[s][k];
+                conductance_p += mean_p * g[s][k] * bias;
+                conductance_n += mean_n * g[s][k] * bias;
             end
 
         // Output poles
@@ -388,20 +596,21 @@ module kitrel_model (
         transient_n = 0.0;
         for (int s = 0; s < SIDES; s++)
             for (int k = 0; k < CELLS; k++) begin
-                target_p = (pass[s][k] && data[s][k])  ? 1.0 : 0.0;
-                target_n = (pass[s][k] && !data[s][k]) ? 1.0 : 0.0;
-                source_p += target_p * i0[s][k];
-                source_n += target_n * i0[s][k];
+                on       = held ? s == 0 : pass[s][k];
+                target_p = (on && data[s][k])  ? 1.0 : 0.0;
+                target_n = (on && !data[s][k]) ? 1.0 : 0.0;
+                source_p += target_p * i0[s][k] * bias;
+                source_n += target_n * i0[s][k] * bias;
                 if (data[s][k])
-                    source_p += trickle[s][k];
+                    source_p += trickle[s][k] * bias;
                 else
-                    source_n += trickle[s][k];
+                    source_n += trickle[s][k] * bias;
 
                 if (tc[s][k] > 0.0) begin
                     a = span / tc[s][k];
-                    transient_p += (x_p[s][k] - target_p) * i0[s][k] * span
+                    transient_p += (x_p[s][k] - target_p) * i0[s][k] * bias * span
                                    * decay_difference(pole_p, a, decay_p, cell_decay[s][k]);
-                    transient_n += (x_n[s][k] - target_n) * i0[s][k] * span
+                    transient_n += (x_n[s][k] - target_n) * i0[s][k] * bias * span
                                    * decay_difference(pole_n, a, decay_n, cell_decay[s][k]);
                 end
                 x_p[s][k] = target_p + (x_p[s][k] - target_p) * cell_decay[s][k];

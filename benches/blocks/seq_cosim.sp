@@ -6,17 +6,17 @@ Kitrel sequencer in d_cosim, wake and abort timing
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* The host clock keeps running. PD is released late in a high phase at 52.2 ns,
-* so the gated clock gives a 0.3 ns runt first pulse, then asserted with the
-* sequence complete (303 ns), released early in a high phase (401 ns),
-* asserted during the settle count (503 ns) and released in a low phase (603 ns).
+* The host clock keeps running. PD is released 50 ps before a CLK rise at 55 ns,
+* so SCLK rises picoseconds after release, then asserted with the sequence
+* complete (303 ns), released in a high phase (401 ns), asserted during the
+* settle count (503 ns) and released in a low phase (603 ns).
 
 vclk   clk  0  pulse(0 1.8 0 100p 100p 2.4n 5n)
-vpd    pd   0  pwl(0 1.8  52.2n 1.8  52.3n 0  303n 0  303.1n 1.8
+vpd    pd   0  pwl(0 1.8  54.9n 1.8  54.95n 0  303n 0  303.1n 1.8
 +                  401n 1.8  401.1n 0  503n 0  503.1n 1.8  603n 1.8  603.1n 0)
 
-* PD gate model, clock stopped while PD is high
-bgate  sclk 0  v = v(clk) * (1.8 - v(pd)) / 1.8
+* PD gate model: SCLK = CLK OR PD, high in power-down
+bgate  sclk 0  v = max(v(clk), v(pd))
 
 * ------------------------------------------------------------------------------
 * Sequencer
