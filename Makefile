@@ -12,7 +12,8 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all netlist cells rtl stimulus array array-rx layout-png row clocktree clocktree-rx \
-        core core-rc test check sine mismatch mismatch-inl mismatch-sine clean model seq
+        core core-rc test check sine mismatch mismatch-inl mismatch-sine clean model seq \
+        datasheet
 
 all: netlist cells rtl stimulus model seq
 
@@ -135,6 +136,21 @@ $(SEQ)/kitrel_seq_bench: $(SEQSRC)
 $(SEQ)/kitrel_seq_reset.vvp: $(RESETSRC)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@.$$$$ -s kitrel_seq_reset $(RESETSRC) && mv -f $@.$$$$ $@
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Outside CI. Rewrites the datasheet's table from the sign-off runs in RUNS
+# (LABEL=FOLDER, the first that holds a row gives it) and its curves from the
+# run folder RUN and the wake run WAKERUN, with matplotlib.
+
+RUN        ?= $(BUILD)/signoff/kitrel
+WAKERUN    ?= $(RUN)
+RUNS       ?= CI=$(RUN)
+
+datasheet: $(MODEL)/kitrel_model
+	$(PYTHON) -m kitrel.datasheet $(RUNS:%=--run %) doc/datasheet_figures.rst
+	$(PYTHON) doc/plot_datasheet.py $(RUN) $(WAKERUN) doc
 
 # ------------------------------------------------------------------------------
 # Unit array layout

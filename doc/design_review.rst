@@ -279,23 +279,34 @@ column names the bench or test that covers each case. Where that bench has not r
      - The sequencer bench's model would take its wake part from typed-in
        design bounds.
      - minor
-     - Not built yet. The wake part is to come from the bias block's VBN
-       step run at tt inside the sequencer bench.
-     - The sequencer bench (``signoff/pending``)
+     - The sequencer bench runs the bias bench's own deck at tt up to its
+       BEN step, and the unit array's current over its final value scales
+       every cell of the model after BEN rises. The same run gives the time
+       at which VBN stays within 0.6 mV, and every unmute must come 17.5 ns
+       or more after it.
+     - Row seq_bench at tt (``signoff sim signoff/kitrel.toml seq``)
    * - M6
      - With PD cut and no output constraints, the flow times only internal
        paths, and leakage read at -40 C is 2500 times too low.
      - minor
-     - Not built yet. Output delays for REN against the CLK fall and for
-       BEN and MUTE against the next rise, and leakage from ff_100C_1v95.
-     - The flow script (``signoff/pending``)
+     - The flow's SDC gives REN an output delay against the falling clock
+       and BEN and MUTE against the rising clock, each of a 0.5 ns budget
+       for the CLK to SCLK delay, so REN is due 2.0 ns and BEN and MUTE
+       4.5 ns after SCLK rises. The leakage is read with ff_100C_1v95
+       (740 nW) and added to the power-down current in the datasheet.
+     - Rows flow_setup, flow_hold and flow_violations
+       (``signoff sim signoff/kitrel.toml flow``)
    * - M7
      - The built gate makes SCLK = CLK OR PD, while the sequencer's
        document and its cosimulation bench assume CLK AND NOT PD.
      - minor
-     - Not built yet. The sequencer bench models SCLK = CLK OR PD and
-       releases PD 10 to 100 ps before a CLK rise.
-     - The sequencer bench (``signoff/pending``) and the wake bench
+     - The sequencer bench models SCLK = CLK OR PD and releases PD 10, 40
+       and 100 ps before a CLK rise among its eight phases. The cosimulation
+       deck's gate is now CLK OR PD, and the sequencer's timing table reads
+       BEN at 10 to 15 ns, REN at 150 to 155 ns and unmute at 170 to 175 ns
+       after release (10.2, 150.2 and 170.2 ns in that deck).
+     - Row seq_bench at tt, ``benches/blocks/seq_cosim.sp`` and the wake
+       bench
    * - R13
      - 63 cycles in 128 samples at ss_cold: the period-average SFDR of one
        record moves from 46.9 to 55.3 dBc as the windows slide, and it
@@ -331,5 +342,5 @@ column names the bench or test that covers each case. Where that bench has not r
        outage of the line.
      - minor
      - Stated in the README as the behaviour of an asynchronous PD.
-     - The wake bench (a short power-down during a wake); the sequencer
-       bench's short-pulse case once it is built
+     - The wake bench (a short power-down during a wake) and the sequencer
+       bench's 1 ns PD pulses, after which it expects the whole count again

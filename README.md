@@ -40,6 +40,8 @@ which runs in d_cosim beside it.
 | kitrel_sequencer | SystemVerilog | Reset synchroniser, BEN, settle count, REN, unmute |
 | kitrel_model | SystemVerilog, real | Behavioural model of both sub-DACs, run in Verilator |
 
+The datasheet is `doc/datasheet.rst`.
+
 ## 2 Results
 
 The tables below give each row with its limit and the worst figure over the
@@ -47,12 +49,15 @@ corners or seeds that the row holds. The benches of the whole DAC simulate
 transistors in ngspice, with the drawn core's extracted netlist (capacitance
 only) in place of its schematic. The window and bias benches hold no part of
 the core and simulate schematics. The model's figures come from its own bench
-(section 5), whose block runs simulate the extracted core. The figures come
-from a clean-clone `.ci/run` of this design with an empty HOME, four sign-off
-runs at a time (`build/signoff/*/spec/values.csv` and each bench's
-`post.log`). The DAC's configuration ended SIGNOFF OPEN, with only the
-sequencer and flow rows failing, all of them pending, and both its planted
-faults caught. The core's configuration ended SIGNOFF PASS.
+(section 5), whose block runs simulate the extracted core. The transistor and
+model figures come from a clean-clone `.ci/run` of commit 7be8af5 with an
+empty HOME, four sign-off runs at a time (`build/signoff/*/spec/values.csv`
+and each bench's `post.log`), whose circuits and model output are those of
+this design (the wake deck now also writes BEN, REN and MUTE). That run ended SIGNOFF OPEN for the DAC, with only the
+sequencer and flow rows failing because they were not built yet, and
+SIGNOFF PASS for the core. The sequencer and flow rows come from
+`signoff sim signoff/kitrel.toml seq --corner tt` and `... flow --corner tt`
+on this design (section 5).
 
 SFDR is read from the spectrum of the continuous differential output over
 exactly 128 periods, DC to Nyquist, so no placement of measuring windows
@@ -73,7 +78,11 @@ and 57.17 dBc on the same records.
 | sfdr_model, model to Nyquist | at least 48 dBc | 62.93 dBc (2003 cycles) | ss_cold | model |
 | sfdr_model_56 (stretch) | at least 56 dBc | 62.93 dBc, met | ss_cold | model |
 | model_agree, 15 cycles in 128 samples | at most 3 dB | 0.25 dB (0.14 at ss_cold) | tt | model and extracted core |
-| seq_bench, seq_reset, flow rows | | not built | | logic |
+| seq_bench, failed checks of the sequencer bench | at most 0 | 0 | tt | logic around the model |
+| seq_reset, unknown outputs after reset (Icarus) | at most 0 | 0 | | logic |
+| flow_setup, worst setup slack, slow and fast libraries | at least 0 ns | 0.368 ns | slow | routed layout |
+| flow_hold, worst hold slack, slow and fast libraries | at least 0 ns | 0.207 ns | fast | routed layout |
+| flow_violations, routing DRC and antenna | at most 0 | 0 | | routed layout |
 
 The project's own rows come from the review findings. Each holds at every
 corner unless a corner is named.
@@ -97,7 +106,7 @@ corner unless a corner is named.
 | switch_skew, spread of the 19 real leaves | at most 5 ps | 2.87 ps (2.71 at tt, 2.15 at ss_cold) | ff_hot | extracted core |
 | core_skew, leaf spread of the core alone (`signoff/kitrel_core.toml`) | at most 5 ps | 4.55 ps (2.85 at tt, 2.63 at ss_cold, 3.20 at ff_hot, 3.68 at sf_low_cold, 3.97 at sf_high_hot, 2.68 at fs_low_hot) | sf_low_hot | extracted core |
 
-The `wake` figure is set by the settle count (MUTE falls 165 to 175 ns after
+The `wake` figure is set by the settle count (MUTE falls 170 to 175 ns after
 release). The VBN line itself is within 0.6 mV at most 122.5 ns after a
 release at these corners and 147.5 ns at the crossed corners, so the circuit
 allows a wake of about 150 ns. PD is asynchronous, and any PD pulse, however
@@ -262,10 +271,49 @@ is typed in or kept from one run to the next.
 | model.agree_db | Difference of the model's and the transistors' SFDR, 15 cycles in 128 samples |
 | model.error_spur_db | Difference of the largest line of each record's error after an offset, gain and two-tap fit to the codes |
 
+The sequencer's bench (`signoff` bench `seq`) runs the sequencer around the
+model in Verilator (`benches/seq/kitrel_seq_bench.sv`, `make seq`). It makes
+the model's parameters at tt as the model bench does, and runs the bias
+bench's deck up to its BEN step: the unit array's current after BEN rises
+scales every cell of the model, and the same run gives the time at which VBN
+is within 0.6 mV. With SCLK = CLK OR PD it covers a long power-down, releases
+at eight phases (among them 10, 40 and 100 ps before a CLK rise), PD asserted
+again on every SCLK edge of the wake, 1 ns PD pulses awake and waking, a long
+idle and 200 seeded random PD sequences. It checks BEN, REN and MUTE against
+the count of SCLK edges after every edge, each period's output against the
+mute and host codes, the output within 1 LSB of the host code from 500 ns
+after release, and unmute at least 17.5 ns after VBN is within 0.6 mV. The
+reset test (`benches/seq/kitrel_seq_reset.sv`) runs the sequencer alone in
+Icarus from unknown state. `doc/sequencer.rst` describes both.
+
+The sequencer is taken through the stock OpenROAD flow on sky130hd
+(`flow/config.mk`, `flow/constraint.sdc`, read by the slang front end of
+Yosys) and routed on a 50 um square die. The flow repairs timing at a slow
+library (ss, -40 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V) with a hold
+margin of 0.1 ns. `python3 -m kitrel.flow` (bench `flow`) runs it in about
+two minutes, then times the routed design at each library in its own
+session with its extracted parasitics and a 5 % derate, counts routing DRC
+and antenna violations, and reads the leakage with the ff 100 C 1.95 V
+library. SCLK lags CLK by a budgeted 0.5 ns, and each output delay covers
+that lag.
+
+| Port | Constraint | Budget after the SCLK rise |
+|---|---|---|
+| clk | SCLK, 5 ns (200 MHz) | |
+| ren | Latch closes at the CLK fall | 2.0 ns |
+| ben, mute | Taken on the next CLK rise | 4.5 ns |
+| pd | Asynchronous reset, release synchronised, path cut | |
+
+The flow reads a leakage of 740 nW (0.38 uA at 1.95 V) at ff_100C_1v95. The
+sequencer is clocked by the gated SCLK and sits beside the macro, so this
+adds to the power-down current of row `ipd`: 12.54 uA at ff_hot becomes
+12.92 uA against the limit of 20 uA.
+
 ## 6 Use
 
-The tools come with the machine: ngspice, xschem, Verilator, Yosys, Magic,
-netgen, KLayout and the sky130A PDK. Python needs numpy, scipy (the model's
+The tools come with the machine: ngspice, xschem, Verilator, Icarus Verilog,
+Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, netgen,
+KLayout and the sky130A PDK. Python needs numpy, scipy (the model's
 parameter fit) and pytest. The sign-off tool `signoff` is also required. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`.
@@ -322,11 +370,12 @@ the core extracted with resistance (`doc/model_rc.rst`):
 | `xschem/` | Leaf cells |
 | `spice/` | kitrel_core and kitrel_dac, and the references of the drawn parts |
 | `rtl/` | Sequencer and its d_cosim wrapper, the behavioural model and its runner |
-| `benches/` | sine, wake and inl decks; `blocks/` holds block benches and `model/` the model's block runs |
+| `benches/` | sine, wake and inl decks; `blocks/` holds block benches, `model/` the model's block runs and `seq/` the sequencer's testbenches |
+| `flow/` | OpenROAD flow settings and constraints of the sequencer |
 | `kitrel/` | Measurement code, stimulus generator, the model's block runs, fit and bench |
 | `tests/` | Measurement tests, `cases/` and planted faults in `faults/` |
 | `signoff/` | Configuration, locked limits and the pending list |
-| `doc/` | Design review, design failures, the sequencer, the mismatch survey, crossed corners, layout and its picture, model records, simulator settings of the sine deck |
+| `doc/` | Datasheet and its curves, design review, design failures, the sequencer, the mismatch survey, crossed corners, layout and its picture, model records, simulator settings of the sine deck |
 | `layout/` | Magic scripts of the array, switching row, clock tree and core, with their netgen setups |
 | `crossed/` | Configuration of the crossed corners |
 | `rc/` | Configuration of the core extracted with resistance |
