@@ -73,15 +73,12 @@ B from flip-flops on the rising edge of CLK.
 4 Electrical characteristics
 ============================
 
-Three runs gave the figures. CI is a clean-clone run of the whole sign-off
-(``signoff run signoff/kitrel.toml``) on commit 7be8af5, whose circuits and model output
-are those of this design. The whole-DAC benches (sine, wake and inl), the switching bench
-and the model's block runs simulate the drawn core's extracted netlist, capacitance only, with
-the other blocks' schematics. The bias and window benches simulate schematics. signoff sim marks
-all of them as schematic, because the core's extracted netlist reaches them as a cell netlist.
-The seq, flow and wake runs are ``signoff sim signoff/kitrel.toml BENCH --corner tt`` of
-those benches on this design. The wake run repeats CI's wake bench at tt with BEN, REN and MUTE
-written out for section 6.
+Every figure and curve comes from one run, CI, a clean-clone ``.ci/run`` of commit 671b0d6
+with an empty HOME, which ended SIGNOFF PASS. The whole-DAC benches (sine, wake and inl), the
+switching bench and the model's block runs simulate the drawn core's extracted netlist,
+capacitance only, with the other blocks' schematics. The bias and window benches simulate
+schematics. The netlist column of signoff sim's table reads schematic for all of them, and
+configured for the flow's rows.
 
 .. include:: datasheet_figures.rst
 
@@ -116,7 +113,7 @@ flip-flops keep capturing, so the first unmuted period plays the host word.
 .. image:: datasheet_wake.png
    :width: 100 %
 
-The figure shows the wake bench at tt (extracted core, the wake run of section 4) with code
+The figure shows the wake bench at tt (extracted core, the CI run of section 4) with code
 255: a release at 150 ns, PD asserted again at 420 ns while awake, released, asserted during
 the wake and released once more. When PD is asserted while awake the output falls to zero
 within about 1.5 ns and swings to -68 mV on the way, for about half a nanosecond. No row holds
@@ -126,7 +123,7 @@ current with the host clock running are rows wake, wake_excursion and ipd in sec
 PD pulse, however short, restarts the whole wake, so a pulse of a few nanoseconds while awake
 takes the line off for about 175 ns.
 
-The sequencer's flip-flops leak while the macro is powered down. The flow run of section 4
+The sequencer's flip-flops leak while the macro is powered down. The flow bench of the CI run
 printed 740 nW (0.38 uA at 1.95 V) from the ff_100C_1v95 library, which adds to the power-down
 current of row ipd: 12.54 uA at ff_hot becomes 12.92 uA against the limit of 20 uA.
 
@@ -214,5 +211,7 @@ The items below are open in ``signoff/pending`` with their reasons.
 * The core extracted with resistance gives a leaf skew of 5.70 ps at tt against 5 ps. With that
   leaf timing the model's SFDR to Nyquist is 62.99 dBc against 63.30 dBc without resistance
   (``doc/model_rc.rst``).
-* CI's CPU time is about 290 to 320 minutes against the aim of 200, recorded as out of reach
-  after three attempts (``doc/attempts/``).
+* CI's CPU time is 289 minutes in the CI run (92 minutes of wall time on 8 cores) against the
+  aim of 200, and it is recorded as out of reach after three attempts (``doc/attempts/``). The
+  wall time misses the aim of 30 minutes for the same reason, because one whole-DAC transient
+  alone takes about 33 minutes of one core.

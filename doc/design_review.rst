@@ -260,7 +260,11 @@ column names the bench or test that covers each case. Where that bench has not r
        CPU minutes. The 200-minute aim is out of reach, unmet, with three
        recorded attempts (``doc/attempts/ci_cpu_time-1.rst`` to ``-3``).
        CI starts at most four sign-off runs at a time, which holds the
-       whole-DAC runs to about 10 GB.
+       whole-DAC runs to about 10 GB. The logic fault reruns the sequencer
+       bench, which makes its model's parameters from block runs at tt
+       (M5) and takes about eight minutes rather than seconds. With the
+       sequencer bench, the flow and that fault, a clean-clone CI took
+       92 minutes and 289 CPU minutes on 8 cores.
      - CPU minutes and wall time printed at the end of ``.ci/run``
    * - M3
      - The fit needs scipy, which ``.ci/run`` did not install.

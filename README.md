@@ -49,15 +49,13 @@ corners or seeds that the row holds. The benches of the whole DAC simulate
 transistors in ngspice, with the drawn core's extracted netlist (capacitance
 only) in place of its schematic. The window and bias benches hold no part of
 the core and simulate schematics. The model's figures come from its own bench
-(section 5), whose block runs simulate the extracted core. The transistor and
-model figures come from a clean-clone `.ci/run` of commit 7be8af5 with an
-empty HOME, four sign-off runs at a time (`build/signoff/*/spec/values.csv`
-and each bench's `post.log`), whose circuits and model output are those of
-this design (the wake deck now also writes BEN, REN and MUTE). That run ended SIGNOFF OPEN for the DAC, with only the
-sequencer and flow rows failing because they were not built yet, and
-SIGNOFF PASS for the core. The sequencer and flow rows come from
-`signoff sim signoff/kitrel.toml seq --corner tt` and `... flow --corner tt`
-on this design (section 5).
+(section 5), whose block runs simulate the extracted core. The figures come
+from a clean-clone `.ci/run` of commit 671b0d6 with an empty HOME, four
+sign-off runs at a time (`build/signoff/*/spec/values.csv` and each bench's
+`post.log`). Both configurations ended SIGNOFF PASS, and all four planted
+faults were caught (three in the DAC's configuration, one in the core's).
+The datasheet (`doc/datasheet.rst`) gives the same run's figures with their
+least and greatest over the corners.
 
 SFDR is read from the spectrum of the continuous differential output over
 exactly 128 periods, DC to Nyquist, so no placement of measuring windows
@@ -143,7 +141,7 @@ Further figures printed by the benches are listed below. They hold no row.
 | sine.half_gain_ratio | 0.994 to 1.007 | Gain of B's half over A's half |
 | sine.cascode_vds_min_mv | 305 mV at ss_cold, 384 mV at tt | Cascode drain-source voltage through the crossings (D7) |
 | sine.lsb_mv, sine.fullscale_mv | 2.44 mV and 623 mV at tt | Differential LSB and full scale (D8) |
-| CI time | 112 min and 320 CPU min; 102 min and 292 CPU min | Whole clean-clone `.ci/run` on 8 cores, four sign-off runs at a time: this design beside up to four whole-DAC runs of the crossed-corner and mismatch records; the landed run before it (same circuit and benches) alone |
+| CI time | 92 min and 289 CPU min | Whole clean-clone `.ci/run` of commit 671b0d6 on 8 cores, four sign-off runs at a time, nothing else running |
 
 CI's CPU time is over the aim of 200 minutes, and it is recorded as out of
 reach (`signoff/pending`, `doc/attempts/ci_cpu_time-1.rst` to `-3`). CI
