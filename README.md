@@ -361,6 +361,11 @@ the core extracted with resistance (`doc/model_rc.rst`):
 
     make model-nyquist model-seeds model-rc
 
+The datasheet's table and curves are remade from a finished sign-off run
+(`build/signoff/kitrel` after `make check`), with matplotlib:
+
+    make datasheet
+
 ## 7 Files
 
 | Path | Contents |
