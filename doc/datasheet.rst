@@ -43,7 +43,7 @@ Pin             Direction Function
 =============== ========= ====================================================================
 VDD, VSS        supply    1.71 to 1.89 V core supply and ground
 CLK             input     200 MHz sample clock
-PD              input     Power-down, active high, asynchronous
+PD              input     Power-down, active high, asynchronous. High at power-up.
 T[14:0]         input     Thermometer-coded MSBs, T[j] high for j < code / 16
 B[3:0]          input     Binary LSBs, code modulo 16
 IREF            input     20 uA reference current into the pin
@@ -104,11 +104,13 @@ window_setup and window_hold in section 4.
 6 Power-down and wake-up
 ========================
 
-PD is asynchronous. It stops SCLK high, sets BEN and REN low and MUTE high at once, turns the
-bias off (VCAS to 0 V) and clears the data flip-flops. When PD is released the sequencer counts
-SCLK edges: two for its reset synchroniser, BEN on edge 3, REN on edge 31 and unmute on edge 35,
-170 to 175 ns after release. While muted the drivers play the mid-scale code 128, and the
-flip-flops keep capturing, so the first unmuted period plays the host word.
+PD is asynchronous. PD must be high while VDD comes up and until CLK runs, because it is the
+sequencer's only reset. Started with PD low, the sequencer can stay unmuted with REN low, and the
+resampling clock then never starts. PD stops SCLK high, sets BEN and REN low and MUTE high at
+once, turns the bias off (VCAS to 0 V) and clears the data flip-flops. When PD is released the
+sequencer counts SCLK edges: two for its reset synchroniser, BEN on edge 3, REN on edge 31 and
+unmute on edge 35, 170 to 175 ns after release. While muted the drivers play the mid-scale code
+128, and the flip-flops keep capturing, so the first unmuted period plays the host word.
 
 .. image:: datasheet_wake.png
    :width: 100 %

@@ -13,8 +13,9 @@ Reviewers who had no part in the plan worked concrete cases through it and
 reported the faults below, each with its failing case. Cases R1 to R3 come from
 a second reading of the plan, and R4 to R12 from a reading of the first whole
 circuit's netlists and waveforms with the changed plan. M1 to M7 come from a
-reading of the plan for the model, the sequencer's bench and the flow, and R13
-to R16 from held-out runs of the drawn core's extracted netlists. The last
+reading of the plan for the model, the sequencer's bench and the flow, R13
+to R16 from held-out runs of the drawn core's extracted netlists, and R17 from
+a run of the sequencer started with PD low. The last
 column names the bench or test that covers each case. Where that bench has not run at every corner yet, the row in
 ``signoff/pending`` says so.
 
@@ -348,3 +349,9 @@ column names the bench or test that covers each case. Where that bench has not r
      - Stated in the README as the behaviour of an asynchronous PD.
      - The wake bench (a short power-down during a wake) and the sequencer
        bench's 1 ns PD pulses, after which it expects the whole count again
+   * - R17
+     - Started with PD low, the sequencer can hold REN and MUTE low for
+       good: sub-DAC A plays alone, unmuted.
+     - serious
+     - Documents: PD, the only reset, must be high at power-up.
+     - None; both sequencer testbenches start from PD high.

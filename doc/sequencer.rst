@@ -12,7 +12,7 @@ The sequencer ``kitrel_sequencer`` brings the DAC out of power-down in a fixed o
 clocked by SCLK, the DAC's gated clock. The PD gate makes SCLK = CLK OR PD, so SCLK is held
 high while PD is high. PD resets every
 flip-flop asynchronously, so BEN and REN fall and MUTE rises as soon as PD is asserted, with no
-clock edge.
+clock edge. PD is the only reset, so it must be high at power-up.
 
 When PD is released, a two-flop reset synchroniser is clocked first. A release shortly before a
 CLK rise gives a rising edge of SCLK picoseconds after the reset is removed, which violates the

@@ -176,7 +176,7 @@ The pins of `kitrel_dac` are listed below. Logic levels are those of VDD.
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V core supply and ground |
 | CLK | input | 200 MHz sample clock |
-| PD | input | Power-down, active high, asynchronous |
+| PD | input | Power-down, active high, asynchronous. High at power-up. |
 | T[14:0] | input | Thermometer-coded MSBs, T[j] high for j < code / 16 |
 | B[3:0] | input | Binary LSBs, code modulo 16 |
 | IREF | input | 20 uA reference current into the pin |
